@@ -1,0 +1,43 @@
+# felspar-mix build
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM := xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
+CELLS := gm cmgen core lodrv clkin phdrv sfbuf
+NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
+CONFIGS := $(wildcard signoff/felspar_mix*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+RUN := build/signoff/felspar_mix.sim.conv/spec/conv/tt
+
+.PHONY: all netlists symbols check test signoff demo clean
+all: netlists
+
+netlists: $(NETLISTS)
+
+# netlist a leaf cell
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -n -s -o build/xschem -N $*.spice $<
+	@test -s $@
+
+# redraw the symbols from the schematics' pins
+symbols:
+	@mkdir -p $(HOME)/.xschem
+	for cell in $(CELLS); do (cd xschem && $(XSCHEM) --command 'xschem make_symbol; exit' $$cell.sch) || exit 1; done
+
+test:
+	python3 -m pytest -v tests
+
+signoff: all
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+check: test signoff
+
+# conversion gain and IF spectrum at the typical corner
+demo: all
+	signoff sim signoff/felspar_mix.toml conv --corner tt
+	python3 -m felspar.plot $(RUN) doc/conv_tt.png
+
+clean:
+	rm -rf build
+
+include $(wildcard mk/*.mk)

@@ -1,0 +1,36 @@
+felspar-mix input match, S11 from 2.3 to 2.5 GHz
+.include stimulus.inc
+
+* supplies and controls
+vsup vdd 0 {vdd}
+ven en_src 0 {vdd}
+ren en_src en 1k
+voff off_src 0 0
+roff off_src gm_off 1k
+
+* 100 ohm differential source, DC-floating, 1 nH bond wires
+vemf sp sn dc 0 ac 1
+rsp sp plane_p 50
+rsn sn plane_n 50
+lbp plane_p rfp 1n
+lbn plane_n rfn 1n
+rfloat sn 0 1e9
+
+* transconductor, bias and the core with the LO held on TG+
+xgm vdd 0 en gm_off rfp rfn gmp gmn vbp vcasp vcasn gm
+xcm vdd 0 en vbp vcasp vcasn vcm cmgen
+xcore vdd 0 gmp gmn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 0 vdd 0 0 bp bn core
+rbp bp vcm 1g
+rbn bn vcm 1g
+
+.control
+set num_threads=1
+ac lin 21 2.3e9 2.5e9
+
+* reflection at the source plane, matched 100 ohm reference
+let gamma = 2 * (v(plane_p) - v(plane_n)) - 1
+let s11_sweep = db(gamma)
+let s11_db = vecmax(s11_sweep)
+echo "s11_db = $&s11_db"
+.endc
+.end

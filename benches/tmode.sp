@@ -1,0 +1,38 @@
+felspar-mix production test mode, a1 and a2
+.include ../spice/phase_seq_cosim.spice
+.include ../spice/felspar_mix.spice
+.include stimulus.inc
+
+* supply and controls, test mode from enable
+vsup vdd 0 {vdd}
+ven en_src 0 pwl(0 0 100p {vdd})
+ren en_src en 1k
+vtm tm_src 0 {vdd}
+rtm tm_src tmode 1k
+
+* RF pins idle, LO pins static
+xrf rfp rfn rf_source emf=0
+vlop lop 0 0
+vlon lon 0 {vdd}
+
+* tester clock at 1 MHz, first rising edge at 0.5 us
+xclk clk square swing={vdd} freq=1e6 edge=1n rsrc=50 delay=0.5u
+
+* tester: 5 uA between tip and tin around the first step, 20 pF of pad and tester per pin
+itest tip tin pwl(0 0 0.4u 0 0.401u 5u 1.4u 5u 1.401u 0)
+cpadp tip 0 20p
+cpadn tin 0 20p
+rpadp tip 0 10meg
+rpadn tin 0 10meg
+
+xdut vdd 0 rfp rfn lop lon clk en tmode tip tin ifp ifn smp felspar_mix
+xsp ifp holdp smp vdd 0 if_sampler
+xsn ifn holdn smp vdd 0 if_sampler
+
+.tran 1n 10.6u 0 2n
+.control
+save v(ifp) v(ifn) v(clk)
+run
+wrdata tmode.dat v(ifp)-v(ifn) v(clk)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""felspar-mix measurement code"""

@@ -1,0 +1,193 @@
+"""Measurement code against signals with known answers"""
+
+import numpy as np
+import pytest
+
+from felspar import conv, tmode
+from felspar.measure import (MeasurementError, bin_amplitude, gain_db, held_samples, iir_coefficients,
+                             read_wrdata, tone)
+
+CASES = "tests/cases"
+
+
+def uneven_time(start, stop, count, seed):
+    """Sorted time points with random steps, as a simulator gives."""
+    generator = np.random.default_rng(seed)
+    inner = np.sort(generator.uniform(start, stop, count - 2))
+    return np.concatenate(([start], inner, [stop]))
+
+
+# coherent tone
+
+def test_tone_amplitude_and_phase():
+    freq, amplitude, phase = 2.4015625e9, 0.3, 0.7
+    time = uneven_time(0, 0.7e-6, 200000, seed=11)
+    value = amplitude * np.cos(2 * np.pi * freq * time + phase) + 0.05
+    found = tone(time, value, freq, 0.05e-6, 0.05e-6 + 0.64e-6)
+    assert abs(found) == pytest.approx(amplitude, rel=2e-3)
+    assert np.angle(found) == pytest.approx(phase, abs=5e-3)
+
+
+def test_tone_ignores_other_bins():
+    freq = 100e6
+    time = uneven_time(0, 1e-6, 40000, seed=12)
+    value = 0.2 * np.sin(2 * np.pi * freq * time) + 0.5 * np.sin(2 * np.pi * 3 * freq * time)
+    assert abs(tone(time, value, freq, 0, 1e-6)) == pytest.approx(0.2, rel=2e-3)
+    assert abs(tone(time, value, 3 * freq, 0, 1e-6)) == pytest.approx(0.5, rel=5e-3)
+
+
+def test_tone_refuses_partial_cycles_and_short_traces():
+    time = np.linspace(0, 1e-6, 10000)
+    value = np.sin(2 * np.pi * 100e6 * time)
+    with pytest.raises(MeasurementError):
+        tone(time, value, 100e6, 0, 0.555e-6)
+    with pytest.raises(MeasurementError):
+        tone(time, value, 100e6, 0.5e-6, 1.5e-6)
+
+
+# held output samples
+
+def strobe_trace(period, high, edge, count):
+    """A strobe that rises at k*period and falls at k*period + high, with linear edges."""
+    points, levels = [0.0], [0.0]
+    for k in range(count):
+        rise = k * period + period / 4
+        for moment, level in ((rise, 0), (rise + edge, 1.8), (rise + high, 1.8), (rise + high + edge, 0)):
+            points.append(moment)
+            levels.append(level)
+    return np.array(points), np.array(levels)
+
+
+def test_held_samples_take_falling_edges():
+    strobe_time, strobe = strobe_trace(20e-9, 5e-9, 0.1e-9, 10)
+    time = np.linspace(0, 220e-9, 22001)
+    held = time * 1e6  # a ramp, so each sample tells its own moment
+    moments, values = held_samples(time, held, strobe_time, strobe, 0.9, 0, 4, settle=1e-9)
+    falls = np.array([k * 20e-9 + 5e-9 + 5e-9 + 0.05e-9 for k in range(4)])
+    assert moments == pytest.approx(falls + 1e-9, abs=1e-12)
+    assert values == pytest.approx((falls + 1e-9) * 1e6, abs=1e-6)
+
+
+def test_held_samples_need_enough_edges():
+    strobe_time, strobe = strobe_trace(20e-9, 5e-9, 0.1e-9, 3)
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasurementError):
+        held_samples(time, time, strobe_time, strobe, 0.9, 0, 5)
+
+
+# DFT bin and gain
+
+def test_bin_amplitude():
+    k = np.arange(32)
+    samples = 0.04 * np.cos(2 * np.pi * k / 32 - 1.1) + 0.6 + 0.01 * np.cos(2 * np.pi * 5 * k / 32)
+    assert bin_amplitude(samples) == pytest.approx(0.04, rel=1e-9)
+    assert bin_amplitude(samples, 5) == pytest.approx(0.01, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        bin_amplitude([0.1, np.nan, 0.2, 0.3])
+
+
+def test_gain_db_order():
+    assert gain_db(2.0, 1.0) == pytest.approx(6.0206, abs=1e-4)
+    assert gain_db(1.0, 2.0) == pytest.approx(-6.0206, abs=1e-4)
+    with pytest.raises(MeasurementError):
+        gain_db(1.0, 0.0)
+
+
+# a1 and a2 recovery
+
+def decay(first, second, count, offset=0.0, kick=1.0):
+    outputs = [0.0, kick]
+    for _ in range(count - 2):
+        outputs.append((first + second) * outputs[-1] - first * second * outputs[-2] + offset)
+    return np.array(outputs)
+
+
+@pytest.mark.parametrize("first, second", [(0.375, 0.667), (0.667, 0.375)])
+def test_iir_coefficients_both_orders(first, second):
+    outputs = decay(first, second, 8, offset=0.013)
+    low, high = iir_coefficients(outputs)
+    assert (low, high) == pytest.approx((0.375, 0.667), abs=1e-9)
+
+
+def test_iir_coefficients_catch_factor_of_two():
+    low, high = iir_coefficients(decay(0.1875, 0.667, 8))
+    assert low == pytest.approx(0.1875, abs=1e-9)
+    assert high == pytest.approx(0.667, abs=1e-9)
+
+
+def test_iir_coefficients_refuse_bad_input():
+    with pytest.raises(MeasurementError):
+        iir_coefficients([0.0, 0.1, 0.2])
+    with pytest.raises(MeasurementError):
+        iir_coefficients([0.0, 1.0, np.nan, 0.3, 0.2, 0.1])
+    with pytest.raises(MeasurementError):
+        iir_coefficients(np.ones(8))
+    oscillating = [0.0, 1.0, 0.0, -1.0, 0.0, 1.0, 0.0, -1.0]
+    with pytest.raises(MeasurementError):
+        iir_coefficients(oscillating)
+
+
+# wrdata files and the conv figures
+
+def test_read_wrdata_refuses_missing_and_garbled(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_wrdata(tmp_path / "absent.dat", ["a", "b"])
+    with pytest.raises(MeasurementError):
+        read_wrdata(f"{CASES}/conv_garbled.dat", ["a", "b"])
+    with pytest.raises(MeasurementError):
+        read_wrdata(f"{CASES}/conv_short_row.dat", ["a", "b"])
+
+
+def write_conv(path, rf_amplitude, if_amplitudes):
+    """A conv.dat with a known RF tone, a held output with a known IF tone per window, and the strobe."""
+    time = np.arange(0, 2.7e-6, 4e-12)
+    rf = rf_amplitude * np.sin(2 * np.pi * conv.RF * time)
+    strobe = np.where((time % 20e-9) < 5e-9, 1.8, 0.0)
+    step = np.floor(time / 20e-9)
+    amplitude = np.where(time < 1.9e-6, if_amplitudes[0], if_amplitudes[1])
+    held = amplitude * np.cos(2 * np.pi * 1.5625e6 * step * 20e-9) + 0.3
+    table = np.column_stack([time, rf, time, held, time, strobe])
+    np.savetxt(path, table, fmt="%.9e")
+
+
+def test_conv_main_prints_gain_and_drop(tmp_path, capsys):
+    write_conv(tmp_path / "conv.dat", 4e-3, (12e-3, 9e-3))
+    conv.main(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["gain_db"]) == pytest.approx(20 * np.log10(3.0), abs=0.02)
+    assert float(printed["drop_db"]) == pytest.approx(20 * np.log10(12 / 9), abs=0.03)
+
+
+def test_conv_main_fails_without_data(tmp_path):
+    with pytest.raises(MeasurementError):
+        conv.main(tmp_path)
+
+
+# tmode figures
+
+def write_tmode(path, first, second):
+    """A tmode.dat whose output steps through a known decay, one level per tester period."""
+    time = np.arange(0, 10.6e-6, 2e-9)
+    clock = np.where(((time - 0.5e-6) % 1e-6 < 0.5e-6) & (time >= 0.5e-6), 1.8, 0.0)
+    levels = decay(first, second, 12, offset=2e-3, kick=0.05)
+    # the output moves in the H window, just after each rising edge
+    period = np.floor((time - 0.5e-6 - 5e-9) / 1e-6).astype(int)
+    output = np.where(period >= 0, levels[np.clip(period, 0, 11)], 0.0) + 0.01
+    np.savetxt(path, np.column_stack([time, output, time, clock]), fmt="%.9e")
+
+
+@pytest.mark.parametrize("first, second", [(0.375, 0.667), (0.667, 0.375)])
+def test_tmode_main_recovers_coefficients(tmp_path, capsys, first, second):
+    write_tmode(tmp_path / "tmode.dat", first, second)
+    tmode.main(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["a1"]) == pytest.approx(0.375, abs=2e-4)
+    assert float(printed["a2"]) == pytest.approx(0.667, abs=2e-4)
+
+
+def test_tmode_main_needs_enough_periods(tmp_path):
+    time = np.arange(0, 3e-6, 2e-9)
+    clock = np.where((time % 1e-6) < 0.5e-6, 1.8, 0.0)
+    np.savetxt(tmp_path / "tmode.dat", np.column_stack([time, time, time, clock]))
+    with pytest.raises(MeasurementError):
+        tmode.main(tmp_path)
