@@ -19,10 +19,17 @@ build/xschem/%.spice: xschem/%.sch
 	$(XSCHEM) -n -s -o build/xschem -N $*.spice $<
 	@test -s $@
 
-# redraw the symbols from the schematics' pins
+# redraw the symbols from the schematics' pins, each marked as generated
+# xschem saves a schematic again when it makes its symbol, so it works on a copy.
 symbols:
-	@mkdir -p $(HOME)/.xschem
-	for cell in $(CELLS); do (cd xschem && $(XSCHEM) --command 'xschem make_symbol; exit' $$cell.sch) || exit 1; done
+	@mkdir -p build/symbols $(HOME)/.xschem
+	for cell in $(CELLS); do \
+		cp xschem/$$cell.sch build/symbols/ && \
+		(cd build/symbols && $(XSCHEM) --command 'xschem make_symbol; exit' $$cell.sch) || exit 1; \
+		bottom=$$(awk '/^P 4 5 /{print $$9 + 20}' build/symbols/$$cell.sym); \
+		echo "T {generated from $$cell.sch by make symbols} -130 $$bottom 0 0 0.15 0.15 {}" >> build/symbols/$$cell.sym; \
+		mv build/symbols/$$cell.sym xschem/; \
+	done
 
 test:
 	python3 -m pytest -v tests

@@ -62,3 +62,23 @@ Coincident breakpoints stopped the long transient
 A whole-circuit transient at tt stopped at 2.37 us with "timestep too small" on the clock
 source. Each clock edge fell on an LO edge, and rounding made two breakpoints a few
 attoseconds apart. The clock source now starts 100 ps after the LO.
+
+Open failures
+-------------
+These failures were seen in the CI run of commit 846c773 and are not fixed yet. Each stands
+in ``signoff/pending`` with its figures.
+
+* Test-mode isolation. The resistance from gmp to gmn in test mode is 10.7 Mohm at tt and
+  0.075 Mohm at ff_hot, so at ff_hot X drains within one 1 us test step and tmode recovers
+  a1 -0.013 and a2 0.600. B's off LVT cascodes leak. Cutting B's footer in test mode did not
+  move the figure, because the PMOS side still leaks through the header.
+* Gain drop at -20 dBm. 1.01 dB at tt and 1.02 dB at ss_cold against 1 dB. B's gate swings
+  about 110 mV peak, and the RF current drops across the LO switches.
+* Output common mode at ff_hot. 15.7 mV from its final value 1 us after enable against
+  10 mV, because the output common mode still moves after the R_B bypass releases.
+* Header margin at ss_cold. The B header leaves saturation (-26 mV of margin, 24 % current
+  error), because B's smaller PMOS input needs more V_SG.
+* Rotation-switch settling at ss_cold. 1.09 % left after 3.5 ns, because the LVT NMOS
+  switches are weak above 0.7 V at ss, -40 C, where the plates sit.
+* Output buffer settling. 4.2 ns against 3 ns at tt and ss_cold, because the followers slew
+  on 0.2 mA each.

@@ -1,0 +1,27 @@
+v {xschem version=3.4.7 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+T {@symname} -40.5 -6 0 0 0.3 0.3 {}
+T {@name} 135 -52 0 0 0.2 0.2 {}
+P 4 5 130 -40 -130 -40 -130 40 130 40 130 -40 {}
+B 5 147.5 -32.5 152.5 -27.5 {name=vdd dir=inout}
+L 7 130 -30 150 -30 {}
+T {vdd} 125 -34 0 1 0.2 0.2 {}
+B 5 147.5 -12.5 152.5 -7.5 {name=vss dir=inout}
+L 7 130 -10 150 -10 {}
+T {vss} 125 -14 0 1 0.2 0.2 {}
+B 5 -152.5 -32.5 -147.5 -27.5 {name=clk dir=in}
+L 4 -150 -30 -130 -30 {}
+T {clk} -125 -34 0 0 0.2 0.2 {}
+B 5 -152.5 -12.5 -147.5 -7.5 {name=en dir=in}
+L 4 -150 -10 -130 -10 {}
+T {en} -125 -14 0 0 0.2 0.2 {}
+B 5 147.5 7.5 152.5 12.5 {name=ck dir=out}
+L 4 130 10 150 10 {}
+T {ck} 125 6 0 1 0.2 0.2 {}
+B 5 147.5 27.5 152.5 32.5 {name=ckd dir=out}
+L 4 130 30 150 30 {}
+T {ckd} 125 26 0 1 0.2 0.2 {}
+T {generated from clkin.sch by make symbols} -130 60 0 0 0.15 0.15 {}
