@@ -6,7 +6,8 @@ current, the LO commutates that current into a floating history capacitor, and t
 filtered in the charge domain by a moving average over 24 LO cycles and two charge-rotation
 IIR stages (a1 = C_H/(C_H + C_R) = 0.375, a2 = C_B/(C_B + C_R) = 0.667). Source followers
 carry the voltage on the buffer capacitor to the IF pins, where the next stage samples it at
-50 MHz into 0.5 pF. The block wakes from power-down into specification within 1 us.
+50 MHz into 0.5 pF. The block is meant to wake from power-down into specification within
+1 us; at ff_hot the output common mode is not there yet (see the results).
 
 ```
  rfp ─[A: LVT inverter + R_F]─ C_c ─[B: cascoded LVT inverter, R_B self-bias]─ gmp ─┐
@@ -109,7 +110,7 @@ In test mode (en and tmode high) stage A is off, B's cascodes and footer are off
 open, the LO is held on one phase, and the test switches close for the first clock period
 only. A tester forces a DC current between tip and tin during that period, clocks the chip
 at 1 MHz, and reads the IF output at the end of each period; a1 and a2 are the roots of a
-least-squares fit to the free decay (`felspar/tmode.py`).
+least-squares fit to the free decay, the smaller root taken as a1 (`felspar/tmode.py`).
 
 ## Building and testing
 
@@ -117,12 +118,12 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice with XSPICE and d_cosim, xsch
 Verilog, Yosys with `read_slang`, Python 3 with numpy and pytest, and the sign-off command
 `signoff`, which this project needs and does not contain. The last line that `signoff run`
 prints is its verdict. Only `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every
-failing item stands in `signoff/pending`, which is the state of this release.
+failing item stands in `signoff/pending`, which is where the project stands now.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists every xschem cell into `build/xschem`, compiles the sequencer for co-simulation and synthesises its gate-level view into `build/seq` |
-| `make demo` | runs the conversion-gain testbench at the typical corner and plots the IF samples and their spectrum into `doc/conv_tt.png` |
+| `make demo` | runs the conversion-gain testbench at the typical corner (about 35 minutes on one core) and plots the IF samples and their spectrum into `doc/conv_tt.png` |
 | `make check` | runs the measurement tests (pytest), then `signoff run` on every configuration in `signoff/` |
 | `make symbols` | redraws the xschem symbols from the schematics' pins |
 
@@ -133,12 +134,13 @@ CI runs `bash .ci/run`, which installs the Python packages, prints `signoff/pend
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: gm, cmgen, core, lodrv, clkin, phdrv, sfbuf |
+| `xschem/` | leaf cells (gm, cmgen, core, lodrv, clkin, phdrv, sfbuf) and their symbols, which `make symbols` generates |
 | `spice/` | the top level `felspar_mix` and the co-simulation view of the sequencer |
 | `rtl/` | the phase sequencer in SystemVerilog and its co-simulation wrapper |
 | `benches/` | ngspice testbenches, one per figure group |
 | `felspar/` | measurement code: coherent-tone gain, held IF samples, a1 and a2 recovery |
 | `scripts/` | the gate-level Verilog to SPICE converter |
+| `mk/` | the sequencer's build rules, included by the Makefile |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the converter, with their inputs in `tests/cases/` |
 | `doc/` | design review record, design failures, plots |
