@@ -79,7 +79,9 @@ when it sees none, which is what every corner printed. The noise figure is an es
 | sfbuf_headroom | sfbuf.headroom_mv | ≥ 150 mV | 596.7 | 241.1 | 904.7 | yes |
 | phase_gap | overlap.gap_ns | ≥ 0 ns | 0.745 | 1.215 | 0.54 | yes |
 
-At the typical corner the conversion gain is 13.9 dB at -40 dBm and 12.9 dB at -20 dBm:
+At the typical corner the conversion gain is 13.9 dB at -40 dBm and 12.9 dB at -20 dBm. The
+plot is drawn by `felspar.plot` from the tt conv run of the CI run of commit 4c42fae, whose
+figures equal those above:
 
 ![IF samples and spectrum at tt](doc/conv_tt.png)
 
