@@ -44,10 +44,14 @@ xdut vdd 0 rfp rfn lop lon clk en tmode tip tin ifp ifn smp felspar_mix
 xsp ifp holdp smp vdd 0 if_sampler
 xsn ifn holdn smp vdd 0 if_sampler
 
+* With the co-simulated sequencer's XSPICE devices present, ngspice cuts the truncation-error
+* tolerance trtol from 7 to 1 for the whole circuit; xtrtol keeps the default of 7. With a
+* 20 ps largest step the run at tt takes about half the CPU time and moves the gain by 0.01 dB.
 .option klu reltol=3e-3 vntol=1e-5 abstol=1e-10
 .control
+set xtrtol=7
 save v(rfp) v(rfn) v(holdp) v(holdn) v(smp)
-tran 5p {stop} 0 8p
+tran 5p {stop} 0 20p
 wrdata conv.dat v(rfp)-v(rfn) v(holdp)-v(holdn) v(smp)
 .endc
 .end

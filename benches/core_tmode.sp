@@ -79,6 +79,7 @@ cbn bn 0 100f
 * Open switches leave plates floating; a 1e12 ohm shunt lets the operating point converge.
 .option rshunt=1e12
 
+.option klu
 .tran 1n 11.6u 0 5n
 .control
 save v(bp) v(bn) v(clk) v(xcore.xp) v(xcore.xn)

@@ -20,19 +20,25 @@ rfloat sn 0 1e9
 * transconductor, bias and the core with every LO gate open
 xgm vdd 0 en gm_off rfp rfn gmp gmn vbp vcasp vcasn gm
 xcm vdd 0 en vbp vcasp vcasn vcm cmgen
-xcore vdd 0 gmp gmn vcm 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 vdd 0 0 vdd 0 0 bp bn core
+xcore vdd 0 gmp gmn vcm 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 vdd 0 0 vdd tip tin bp bn core
 rbp bp vcm 1g
 rbn bn vcm 1g
+
+* idle test pins with pad capacitance; the pin hold gates tie them to vcm
+ctip tip 0 1p
+ctin tin 0 1p
+rtip tip 0 100meg
+rtin tin 0 100meg
 
 * test current into gmp
 iprobe 0 gmp dc 0 ac 1
 
 * header copies at the working V_DS of A and of each B half, and one at V_DS = V_SG
-xha_work da_work vbp vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=1 W=1800 nf=180 ad=261 as=263.9 pd=1852.2 ps=1872.78 nrd=0.0002 nrs=0.0002 sa=0 sb=0 sd=0
-xha_ideal da_ideal vbp vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=1 W=1800 nf=180 ad=261 as=263.9 pd=1852.2 ps=1872.78 nrd=0.0002 nrs=0.0002 sa=0 sb=0 sd=0
-xhb_work db_work vbp vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=1 W=720 nf=72 ad=104.4 as=107.3 pd=740.88 ps=761.46 nrd=0.0004 nrs=0.0004 sa=0 sb=0 sd=0
-xhb_ideal db_ideal vbp vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=1 W=720 nf=72 ad=104.4 as=107.3 pd=740.88 ps=761.46 nrd=0.0004 nrs=0.0004 sa=0 sb=0 sd=0
-xhc_work dc_work vbp vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=1 W=720 nf=72 ad=104.4 as=107.3 pd=740.88 ps=761.46 nrd=0.0004 nrs=0.0004 sa=0 sb=0 sd=0
+xha_work da_work vbp vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=0.5 W=900 nf=90 ad=130.5 as=131.95 pd=926.1 ps=936.39 nrd=0.0004 nrs=0.0004 sa=0 sb=0 sd=0
+xha_ideal da_ideal vbp vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=0.5 W=900 nf=90 ad=130.5 as=131.95 pd=926.1 ps=936.39 nrd=0.0004 nrs=0.0004 sa=0 sb=0 sd=0
+xhb_work db_work vbp vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=0.5 W=360 nf=36 ad=52.2 as=53.65 pd=370.44 ps=380.73 nrd=0.0008 nrs=0.0008 sa=0 sb=0 sd=0
+xhb_ideal db_ideal vbp vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=0.5 W=360 nf=36 ad=52.2 as=53.65 pd=370.44 ps=380.73 nrd=0.0008 nrs=0.0008 sa=0 sb=0 sd=0
+xhc_work dc_work vbp vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=0.5 W=360 nf=36 ad=52.2 as=53.65 pd=370.44 ps=380.73 nrd=0.0008 nrs=0.0008 sa=0 sb=0 sd=0
 ea_work da_work 0 xgm.vra 0 1
 ea_ideal da_ideal 0 vbp 0 1
 eb_work db_work 0 xgm.vrbp 0 1

@@ -9,8 +9,8 @@ rvcm vcm_src vcm 1k
 cvcm vcm 0 10p
 
 * complementary 2.4 GHz LO
-xlop lop square freq=2.4e9 edge=30p delay=0 rsrc=50
-xlon lon square freq=2.4e9 edge=30p delay=208.333p rsrc=50
+xlop lop square swing={vdd} freq=2.4e9 edge=30p delay=0 rsrc=50
+xlon lon square swing={vdd} freq=2.4e9 edge=30p delay=208.333p rsrc=50
 
 * runs to 6 ns, en low to 9 ns, runs to 10 ns, lo_hold high to 13 ns
 ven en_src 0 pwl(0 {vdd} 6n {vdd} 6.1n 0 9n 0 9.1n {vdd})
@@ -36,6 +36,13 @@ tran 1p 13n
 meas tran i_lo avg i(vddlo) from=2.5n to=5.41667n
 let idd_ma = -i_lo * 1e3
 echo "idd_ma = $&idd_ma"
+* swing of the weakest line while the LO runs, against the supply
+meas tran run_1n_pp pp v(lo1n) from=2.5n to=5.41667n
+meas tran run_1p_pp pp v(lo1p) from=2.5n to=5.41667n
+meas tran run_2n_pp pp v(lo2n) from=2.5n to=5.41667n
+meas tran run_2p_pp pp v(lo2p) from=2.5n to=5.41667n
+let swing_pct = 100 * min(min(run_1n_pp, run_1p_pp), min(run_2n_pp, run_2p_pp)) / v(vdd)[0]
+echo "swing_pct = $&swing_pct"
 
 * hold: lines static and TG+ on while en is low and while lo_hold is high
 meas tran hold_1n_min min v(lo1n) from=7n to=9n

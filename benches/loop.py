@@ -43,9 +43,15 @@ istep_n 0 gmn pulse(0 2u 5n 100p 100p 1 2)
 * transconductor with its loops opened, bias, and the core sampling on S1 with TG+ held on
 xgm vdd 0 en gm_off rfp rfn gmp gmn vbp vcasp vcasn ap ap_return rb_return_p rb_return_n gm_open
 xcm vdd 0 en vbp vcasp vcasn vcm cmgen
-xcore vdd 0 gmp gmn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 bp bn core
+xcore vdd 0 gmp gmn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd tip tin bp bn core
 rbp bp vcm 1g
 rbn bn vcm 1g
+
+* idle test pins with pad capacitance; the pin hold gates tie them to vcm
+ctip tip 0 1p
+ctin tin 0 1p
+rtip tip 0 100meg
+rtin tin 0 100meg
 
 * breaks, closed for DC
 * The R_F loop is opened on the P side only. The R_B loop is opened on both
@@ -108,8 +114,8 @@ def open_loops(netlist):
         replaced[name] = count
 
     swap("XRFP", "ap", "ap_return")
-    swap("XRBP", "gmp", "rb_return_p")
-    swap("XRBN", "gmn", "rb_return_n")
+    swap("XRBOP", "gmp", "rb_return_p")
+    swap("XRBON", "gmn", "rb_return_n")
     if any(count != 1 for count in replaced.values()):
         raise MeasurementError(f"R_F or R_B not found once in gm: {replaced}")
     header = ".subckt gm_open " + " ".join(ports + ["ap", "ap_return", "rb_return_p", "rb_return_n"])

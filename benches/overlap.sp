@@ -30,6 +30,7 @@ rbn bn vcm 1meg
 xcore vdd 0 gmp gmn vcm lo1n lo1p lo2n lo2p s1n s1p s2n s2p r1n r1p r2n r2p
 + z1n z1p z2n z2p tswn tswp tip tin bp bn core
 
+.option klu
 .control
 set num_threads=1
 save v(vdd) v(en) v(s1n) v(s1p) v(s2n) v(s2p) v(r1n) v(r1p) v(r2n) v(r2p) v(z1n) v(z1p) v(z2n) v(z2p)

@@ -28,15 +28,16 @@ vload vddload 0 {vdd}
 xsp ifp holdp smp vddload 0 if_sampler
 xsn ifn holdn smp vddload 0 if_sampler
 
-* The operating point is the power-down state, so eight whole clock periods
-* after the first two give the average.
+* The operating point is the power-down state, so two whole clock periods after
+* the first two give the average: the LO and clock gates of the off circuit draw
+* the same charge in every period; eight periods gave 1.673 uA at ff_hot against 1.679 uA.
 .option klu
-.tran 5p 0.1u 0 8p
-.meas tran i_bias avg i(vbias) from=20n to=100n
-.meas tran i_gm avg i(vgm) from=20n to=100n
-.meas tran i_lo avg i(vlo) from=20n to=100n
-.meas tran i_ph avg i(vph) from=20n to=100n
-.meas tran i_dig avg i(vdig) from=20n to=100n
+.tran 5p 40n 0 8p
+.meas tran i_bias avg i(vbias) from=20n to=40n
+.meas tran i_gm avg i(vgm) from=20n to=40n
+.meas tran i_lo avg i(vlo) from=20n to=40n
+.meas tran i_ph avg i(vph) from=20n to=40n
+.meas tran i_dig avg i(vdig) from=20n to=40n
 .meas tran core_bias_ua param='-i_bias*1e6'
 .meas tran gm_ua param='-i_gm*1e6'
 .meas tran lodrv_ua param='-i_lo*1e6'

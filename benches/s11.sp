@@ -19,9 +19,15 @@ rfloat sn 0 1e9
 * transconductor, bias and the core with the LO held on TG+
 xgm vdd 0 en gm_off rfp rfn gmp gmn vbp vcasp vcasn gm
 xcm vdd 0 en vbp vcasp vcasn vcm cmgen
-xcore vdd 0 gmp gmn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 0 vdd 0 0 bp bn core
+xcore vdd 0 gmp gmn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 0 vdd tip tin bp bn core
 rbp bp vcm 1g
 rbn bn vcm 1g
+
+* idle test pins with pad capacitance; the pin hold gates tie them to vcm
+ctip tip 0 1p
+ctin tin 0 1p
+rtip tip 0 100meg
+rtin tin 0 100meg
 
 .control
 set num_threads=1

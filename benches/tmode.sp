@@ -31,6 +31,8 @@ xdut vdd 0 rfp rfn lop lon clk en tmode tip tin ifp ifn smp felspar_mix
 xsp ifp holdp smp vdd 0 if_sampler
 xsn ifn holdn smp vdd 0 if_sampler
 
+* KLU takes about a third off the run time and moves a1 by 0.00002
+.option klu
 .tran 1n {10.6*tester_period} 0 {tester_period/500}
 .control
 save v(ifp) v(ifn) v(clk) v(xdut.xrails.xcore.xp) v(xdut.xrails.xcore.xn)

@@ -41,10 +41,12 @@ xdut vdd vddgm vdd vdd vdd 0 rfp rfn lop lon clk en tmode tip tin ifp ifn smp fe
 xsp ifp holdp smp vdd 0 if_sampler
 xsn ifn holdn smp vdd 0 if_sampler
 
-.option klu
+* tolerances, trtol and time step as in conv; the tolerances alone moved vcm by under 0.01 mV at tt
+.option klu reltol=3e-3 vntol=1e-5 abstol=1e-10
 .control
+set xtrtol=7
 save v(ifp) v(ifn) i(vgm) v(xdut.s1) v(xdut.s2)
-tran 5p {stop} 0 8p
+tran 5p {stop} 0 20p
 let vcm = (v(ifp) + v(ifn)) / 2
 let igm = -i(vgm)
 {measures}
@@ -110,6 +112,9 @@ def settle_figures(prefix, woken, settled, woken_name):
 
 def main(mode):
     folder = Path(os.environ["SIGNOFF_DIR"])
+    # The run enabled from its operating point starts with its slow bias nodes settled; its
+    # drift from 0.5 us to 1 us shows that the rest has settled too. At ss_cold the common mode
+    # of the sampling chain still moves 7 mV between 0.25 us and 0.5 us, so it runs the full 1 us.
     settled_windows = [("early", 0.5e-6), ("settled", 1.0e-6)]
 
     if mode == "wake":

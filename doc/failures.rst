@@ -176,6 +176,91 @@ the tone starts. At tt on the first-cut circuit it gave a drop of 1.40 dB agains
 self-bias recovers through R_B and C_c with about 7 us once the bypass has released, so
 the large tone moves it for microseconds. The slow state is not settled yet.
 
+LO lines that never switched on the drawn core
+----------------------------------------------
+In the CI run of 2675d85 the conversion gain fell to 8.8 dB at tt and 1.1 dB at ss_cold,
+against 13.8 dB at tt for the first cut. A settled ss_cold run with more nodes saved showed
+the cause: the NMOS LO gate lines swung only between 1.35 and 1.62 V and the PMOS lines
+stayed near 0 V, so both LO transmission gates of each side stayed on, gmp and gmn were
+joined through X, and the gm common mode fell from 0.75 to 0.32 V within 20 ns. The drawn
+core put 113 to 121 fF of wiring on each LO line (every gate line crossed the whole width
+of the array in a band at minimum spacing, and the two switch columns stood outside the
+array), while the LO driver had been sized for the switches' gate load alone, with a 2 um
+pull-down on the NMOS lines and high-Vt PMOS. The schematic bench of the driver did not see
+it, because it printed no swing while the LO runs. Three fixes: the two switch columns now
+stand under the array with one bundle of gate, gm, vcm and test tracks between them, and
+the LO lines and gm nodes join above the stack beside the LO and test switches (LO lines 30
+to 34 fF, gm node wiring 34 fF against 71 fF plus 40 fF between gmp and gmn); the LO driver
+has standard-Vt PMOS and a stronger chain (lines 6/16 um and 8/10 um, first stages 6/16 um
+and 8/8 um), 1.89 mA at tt against a budget of 2.6 mA; and the lodrv bench prints the
+swing of the weakest line while the LO runs, held by the row lodrv_swing. With these,
+conv gave 13.65 dB at tt and 9.95 dB at ss_cold (``signoff sim`` runs of conv on the
+redrawn core).
+
+Bench artefacts after the pin hold gates
+----------------------------------------
+gm_node, loop and s11 tied tip and tin to ground, which the pin hold gates connect to vcm
+in normal mode, so vcm was pulled down in those benches (gm_vcm 308 mV at tt in the CI run
+of 2675d85). The benches now leave the test pins on 1 pF pads with 100 Mohm to ground. The
+loop bench still looked for R_B as XRBP and XRBN, which the gm cell had split; it now opens
+the short pieces XRBOP and XRBON that sit on the gm nodes.
+
+Source via on the wrong side of a one-finger switch
+---------------------------------------------------
+With the switch columns under the array, some one-finger switches reach their source track
+on the far side, and the metal 2 line began on the via's outer edge, so KLayout and Magic
+found 8 and 32 enclosure errors on metal 2. The line now starts past the via on the side
+away from its track.
+
+Test-mode gating fault not caught
+---------------------------------
+The planted fault with B's NMOS cascodes left at their bias in test mode is not caught any
+longer: the pin hold gates keep X at its common mode, and the cascodes alone leak too
+little through the footers that test mode turns off, so a1 stays within its limits. The
+case stays planted as a listed miss. A second planted slip, B's header gates wired to the
+ungated bias, is caught by test_isolation (10.4 Mohm at tt against at least 16 Mohm in a
+``signoff sim`` run of tiso with the patch applied).
+
+Output common mode still moving 1 us after enable
+-------------------------------------------------
+With the LO lines fixed, wake still read 15.6 mV at ff_hot (``signoff sim`` of wake). A run
+of the same decks with the bias nodes saved showed vbp 4.9 mV from its final value at 0.5 us
+and 0.2 mV at 1 us, the cascode lines that follow it 25 to 32 mV and 1 mV away, and the gm
+outputs 34 mV and 15 mV away while B's gates lagged behind them through R_B. vbp settles
+with about 0.15 us: every header and mirror on it had L = 1 um, about 80 pF of gate on the
+mirror diode's 1/g_m of about 3 kohm. Releasing the R_B bypass later (at about 0.66 us)
+gave 7.3 mV; halving L and W of every device on vbp (A's and B's headers, the mirror
+diode and its copies, the replica header and the followers' sources) gave 0.9 mV at
+ff_hot and 2.1 mV at ss_cold, and is kept. It costs the header stack's current accuracy:
+gm_stack_current reads 9.3 % at tt against 4.1 % (``signoff sim`` of gm_node), and the gain
+at tt fell from 13.65 to 13.05 dB.
+
+Reference run still moving at ss_cold
+-------------------------------------
+A wake reference run of 0.5 us, with its drift taken from 0.25 us to 0.5 us, moved 7.1 mV
+at ss_cold against at most 2.5 mV (``signoff sim`` of wake). The common mode of the whole
+sampling chain (gm nodes, X, both C_R and C_B) relaxes towards vcm with about 0.18 us there
+after the operating point. The reference runs the full 1 us again.
+
+IF followers clip at ss_cold
+----------------------------
+At ss_cold the -20 dBm window of conv leaves a 30 mV residual after the sine fit, against
+1.4 mV at tt: the positive half-waves flatten near 150 mV. The followers' output common
+mode is 1.35 V at 1.62 V, and their 0.2 mA sources, biased from vbp with about 1.2 V of
+V_SG, are in triode with 0.27 V across them. The fundamental still falls only 0.69 dB, so
+gain_drop holds there; no row bounds the distortion. This is not fixed.
+
+CI time
+-------
+The CI run of 2675d85 took 219 CPU-minutes. With the co-simulated sequencer's XSPICE
+devices in the circuit, ngspice lowers the truncation-error tolerance trtol from 7 to 1 for
+the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), which is why trtol=20 had
+changed nothing. ``set xtrtol=7`` keeps the default; with a 20 ps largest step a conv run at
+tt took about half the CPU time, and moved the gain by 0.01 dB and the drop by 0.007 dB.
+conv and wake use it. tmode and overlap use KLU (a third off tmode, a1 moved by 0.00002),
+and pdown averages two clock periods in place of eight (1.679 against 1.673 uA at
+ff_hot).
+
 Open failures on the final circuit
 ----------------------------------
 These were seen in the CI run of 2675d85 and are not fixed yet. Each stands in

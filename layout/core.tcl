@@ -122,7 +122,10 @@ proc transistor {name model nf width gate source drain body x y side direction} 
         set near_y [expr {$direction > 0 ? $bar_y : $via_y}]
         set far_y [expr {$direction > 0 ? $via_y : $bar_y}]
         contact $far $far_y
-        run $side $source m2 [expr {$far - $direction * 0.13}] $far_y 0.36
+        # the line starts past the via on the side away from its track
+        global track_x
+        set end [dict get $track_x $side,$source]
+        run $side $source m2 [expr {$end < $far ? $far + 0.13 : $far - 0.13}] $far_y 0.36
         rect m1 [expr {$near - 0.115}] [expr {$near_y - 0.15}] [expr {$near + 0.115}] [expr {$near_y + 0.15}]
         run $side $drain m1 $near $near_y 0.3
         return
@@ -319,31 +322,51 @@ dict for {key x} $reach {
     run $side $net m2 [expr {$side eq "left" ? $x + 0.3 : $x - 0.3}] $y 0.4
 }
 
-# Remaining signal tracks beside the spines
+# The far plates of the rotating capacitors, beside the spines
 set spine_end [expr {3.0 + ($index - 1) * 6.0}]
 set index 1
-foreach net {c2n c1n vcm gmn gmp tp tip} {
+foreach net {c2n c1n} {
     track left $net [expr {-$spine_end - $index * 1.2}]
-    track right [string map {c2n c2p c1n c1p tp tn tip tin} $net] [expr {$array_width + $spine_end + $index * 1.2}]
+    track right [string map {c2n c2p c1n c1p} $net] [expr {$array_width + $spine_end + $index * 1.2}]
     incr index
 }
-set column_offset [expr {$spine_end + $index * 1.2 + 28.0}]
 
-# Gate and supply tracks on the outer side of each column
-set gate_nets {lo1n lo1p lo2n lo2p s1n s1p s2n s2p r1n r1p r2n r2p z1n z1p z2n z2p tswn tswp vss vdd}
+# The two columns of switches stand under the array, either side of its axis, with the
+# gate, supply, gm, vcm and test tracks of both in one bundle between them: the join of
+# the two sides is then short. At the least spacing and with the columns outside the
+# array, a gate line carried ten times the gate load of its switches. The list runs from
+# the axis outward; the gm nodes keep two empty pitches from every other track and sit
+# next to the column, and 12 um clear the widest switch and its ring.
+set bundle_nets {vdd vss tswp tswn z2p z2n z1p z1n r2p r2n r1p r1n s2p s2n s1p s1n lo2p lo2n lo1p lo1n
+    - - tip tp vcm - - gmn - - gmp}
+set bundle_pitch 2.0
+set centre [expr {$array_width / 2.0}]
 set index 0
-foreach net $gate_nets {
-    track left $net [expr {-$column_offset - 29.0 - $index * 1.2}]
-    track right $net [expr {$array_width + $column_offset + 29.0 + $index * 1.2}]
+foreach net $bundle_nets {
+    if {$net ne "-"} {
+        track left $net [expr {$centre - 2.0 - $index * $bundle_pitch}]
+        track right [string map {tp tn tip tin} $net] [expr {$centre + 2.0 + $index * $bundle_pitch}]
+    }
     incr index
 }
+set column_offset [expr {$centre - 2.0 - ($index - 1) * $bundle_pitch - 12.0}]
+set gate_nets {lo1n lo1p lo2n lo2p s1n s1p s2n s2p r1n r1p r2n r2p z1n z1p z2n z2p tswn tswp vss vdd}
+set band_pitch 2.0
 
-# Switches of each side, stacked below the array: name, model, fingers, finger width, gate, source, drain
+# The LO lines and the gm nodes join above the stack, the gm nodes three pitches apart
+set top_joins {lo1n lo1p lo2n lo2p - - gmp - - gmn}
+set top_join_y -6.0
+set stack_top [expr {$top_join_y - [llength $top_joins] * $band_pitch}]
+
+# Switches of each side, stacked below the array: name, model, fingers, finger width, gate, source, drain.
+# The LO and test switches come first, next to the top join, so the gm and LO tracks stay short.
 set left_devices {
     MLAPN nfet_01v8_lvt 2 4 lo1n gmp xp
     MLAPP pfet_01v8_lvt 2 2 lo1p gmp xp
     MLBNN nfet_01v8_lvt 2 4 lo2n gmn xp
     MLBNP pfet_01v8_lvt 2 2 lo2p gmn xp
+    MTPN nfet_01v8_lvt 1 1 tswn gmp tp
+    MTPP pfet_01v8_lvt 1 1 tswp gmp tp
     MS1PN nfet_01v8_lvt 20 4 s1n xp c1p
     MS1PP pfet_01v8_lvt 4 4 s1p xp c1p
     MS2PN nfet_01v8_lvt 20 4 s2n xp c2p
@@ -358,14 +381,14 @@ set left_devices {
     MZ1PP pfet_01v8_lvt 1 1 z1p c1p vcm
     MZ2PN nfet_01v8_lvt 1 2 z2n c2p vcm
     MZ2PP pfet_01v8_lvt 1 1 z2p c2p vcm
-    MTPN nfet_01v8_lvt 1 1 tswn gmp tp
-    MTPP pfet_01v8_lvt 1 1 tswp gmp tp
 }
 set right_devices {
     MLANN nfet_01v8_lvt 2 4 lo1n gmn xn
     MLANP pfet_01v8_lvt 2 2 lo1p gmn xn
     MLBPN nfet_01v8_lvt 2 4 lo2n gmp xn
     MLBPP pfet_01v8_lvt 2 2 lo2p gmp xn
+    MTNN nfet_01v8_lvt 1 1 tswn gmn tn
+    MTNP pfet_01v8_lvt 1 1 tswp gmn tn
     MS1NN nfet_01v8_lvt 20 4 s1n xn c1n
     MS1NP pfet_01v8_lvt 4 4 s1p xn c1n
     MS2NN nfet_01v8_lvt 20 4 s2n xn c2n
@@ -380,8 +403,6 @@ set right_devices {
     MZ1NP pfet_01v8_lvt 1 1 z1p c1n vcm
     MZ2NN nfet_01v8_lvt 1 2 z2n c2n vcm
     MZ2NP pfet_01v8_lvt 1 1 z2p c2n vcm
-    MTNN nfet_01v8_lvt 1 1 tswn gmn tn
-    MTNP pfet_01v8_lvt 1 1 tswp gmn tn
 }
 
 # Pin hold switches of each side, placed upward from the top of the stack
@@ -395,7 +416,7 @@ set right_holds {
 }
 foreach side {left right} devices [list $left_devices $right_devices] holds [list $left_holds $right_holds] {
     set direction [expr {$side eq "left" ? 1 : -1}]
-    set x [expr {$side eq "left" ? -$column_offset : $array_width + $column_offset}]
+    set x [expr {$side eq "left" ? $column_offset : $array_width - $column_offset}]
 
     # Keep them off the stack's span, so the gate and plate tracks below do not grow
     set y -4.0
@@ -406,7 +427,7 @@ foreach side {left right} devices [list $left_devices $right_devices] holds [lis
         set y [expr {$y + $finger / 2.0 + 1.2 + 2.0}]
     }
 
-    set y -4.0
+    set y $stack_top
     foreach {name model nf finger gate source drain} $devices {
         set body [expr {[string match nfet* $model] ? "vss" : "vdd"}]
         set y [expr {$y - $finger / 2.0 - 1.2 - 2.0}]
@@ -424,14 +445,34 @@ foreach side {left right} devices [list $left_devices $right_devices] holds [lis
 
 puts "core: [expr {([llength $left_devices] + [llength $left_holds]) / 7 * 2}] transistors and 2 resistors placed"
 
+# Join the LO gate lines and the gm nodes between the holds and the stack
+set index 0
+foreach net $top_joins {
+    if {$net ne "-"} {
+        set y [expr {$top_join_y - $index * $band_pitch}]
+        rect m2 [dict get $track_x left,$net] [expr {$y - 0.25}] [dict get $track_x right,$net] [expr {$y + 0.25}]
+        land left $net m2 $y
+        land right $net m2 $y
+    }
+    incr index
+}
+
 # Join the two sides under everything. Both plates of each rotating capacitor cross the
 # band, so each plate carries the same wire, and they sit at its two ends.
-set joins [concat {c1n c1p vss} [lrange $gate_nets 0 end-2] {vdd gmp gmn vcm c2p c2n}]
+set joins [concat {c1n c1p vss} [lrange $gate_nets 4 end-2] {vdd vcm c2p c2n}]
 set index 0
 foreach net $joins {
-    set y [expr {$bottom_y - $index * 1.0}]
+    if {$net eq "-"} {
+        incr index
+        continue
+    }
+    set y [expr {$bottom_y - $index * $band_pitch}]
     set x0 [dict get $track_x left,$net]
     set x1 [dict get $track_x right,$net]
+    if {$net eq "vss"} {
+        # reach the dummy ring's left spine
+        set x0 [expr {min($x0, $ring_left)}]
+    }
     rect m2 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
     land left $net m2 $y
     land right $net m2 $y

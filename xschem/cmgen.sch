@@ -12,13 +12,13 @@ C {devices/opin.sym} -200 120 0 0 {name=p4 lab=vbp}
 C {devices/opin.sym} -200 160 0 0 {name=p5 lab=vcasp}
 C {devices/opin.sym} -200 200 0 0 {name=p6 lab=vcasn}
 C {devices/opin.sym} -200 240 0 0 {name=p7 lab=vcm}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1 L=1 W=180 nf=18 mult=1 ad=26.1 as=29 pd=185.22 ps=205.8 nrd=0.0016 nrs=0.0016 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1 L=0.5 W=90 nf=9 mult=1 ad=13.05 as=14.5 pd=92.61 ps=102.9 nrd=0.0032 nrs=0.0032 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l3 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {mirror diode, wide for low V_Dsat} 240 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MP2 L=1 W=180 nf=18 mult=1 ad=26.1 as=29 pd=185.22 ps=205.8 nrd=0.0016 nrs=0.0016 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {mirror diode, wide for low V_Dsat; every vbp device at L 0.5 for a fast bias line} 240 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MP2 L=0.5 W=90 nf=9 mult=1 ad=13.05 as=14.5 pd=92.61 ps=102.9 nrd=0.0032 nrs=0.0032 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l7 sig_type=std_logic lab=nb}
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 1460 200 0 0 {name=l49 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1500 230 0 0 {name=l50 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1500 200 0 0 {name=l51 sig_type=std_logic lab=vdd}
 T {min inverter} 1520 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MPCN L=1 W=60 nf=6 mult=1 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0.0048 nrs=0.0048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MPCN L=0.5 W=30 nf=3 mult=1 ad=4.35 as=5.8 pd=30.87 ps=41.16 nrd=0.0096 nrs=0.0096 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 170 0 0 {name=l52 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l53 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l54 sig_type=std_logic lab=vcasn}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 2440 170 0 0 {name=l60 sig_type=std_logic lab=cnr}
 C {devices/lab_pin.sym} 2440 230 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2420 200 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {sets B N input V_DS} 2480 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MPCP L=1 W=60 nf=6 mult=1 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0.0048 nrs=0.0048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MPCP L=0.5 W=30 nf=3 mult=1 ad=4.35 as=5.8 pd=30.87 ps=41.16 nrd=0.0096 nrs=0.0096 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l64 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l65 sig_type=std_logic lab=vcasp}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 520 370 0 0 {name=l67 sig_type=std_logic lab=vcasp}
 C {devices/lab_pin.sym} 520 430 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 400 0 0 {name=l69 sig_type=std_logic lab=vss}
 T {sets B P cascode level} 560 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 400 0 0 {name=MHR L=1 W=1440 nf=144 mult=1 ad=208.8 as=211.7 pd=1481.76 ps=1502.34 nrd=0.0002 nrs=0.0002 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 400 0 0 {name=MHR L=0.5 W=720 nf=72 mult=1 ad=104.4 as=105.85 pd=740.88 ps=751.17 nrd=0.0004 nrs=0.0004 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 370 0 0 {name=l70 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l71 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 860 430 0 0 {name=l72 sig_type=std_logic lab=vrr}

@@ -33,12 +33,12 @@ C {devices/lab_pin.sym} 840 -30 0 0 {name=l9 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 840 30 0 0 {name=l10 sig_type=std_logic lab=rfp}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l11 sig_type=std_logic lab=vss}
 T {R_F, match with gain 3} 880 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 0 0 0 {name=MHAP L=1 W=3600 nf=360 mult=1 ad=522 as=524.9 pd=3704.4 ps=3724.98 nrd=0.0001 nrs=0.0001 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 0 0 0 {name=MHAP L=0.5 W=1800 nf=180 mult=1 ad=261 as=262.45 pd=1852.2 ps=1862.49 nrd=0.0002 nrs=0.0002 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -30 0 0 {name=l12 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1140 0 0 0 {name=l13 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1180 30 0 0 {name=l14 sig_type=std_logic lab=vra}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l15 sig_type=std_logic lab=vdd}
-T {A header, 2 mA, long L} 1200 45 0 0 0.2 0.2 {}
+T {A header, 2 mA; L 0.5 keeps the vbp line small enough to settle by 0.5 us} 1200 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 0 0 0 {name=MFAP L=0.15 W=60 nf=10 mult=1 ad=8.7 as=10.44 pd=62.9 ps=75.48 nrd=0.0048 nrs=0.0048 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -30 0 0 {name=l16 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l17 sig_type=std_logic lab=ena}
@@ -88,12 +88,12 @@ C {devices/lab_pin.sym} 1460 200 0 0 {name=l44 sig_type=std_logic lab=gm_offb}
 C {devices/lab_pin.sym} 1500 230 0 0 {name=l45 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 1500 200 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {R_B switch, min size} 1520 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MHBP L=1 W=1440 nf=144 mult=1 ad=208.8 as=211.7 pd=1481.76 ps=1502.34 nrd=0.0002 nrs=0.0002 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MHBP L=0.5 W=720 nf=72 mult=1 ad=104.4 as=105.85 pd=740.88 ps=751.17 nrd=0.0004 nrs=0.0004 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 170 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l48 sig_type=std_logic lab=vbpb}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l49 sig_type=std_logic lab=vrbp}
 C {devices/lab_pin.sym} 1820 200 0 0 {name=l50 sig_type=std_logic lab=vdd}
-T {B header, long L, off in test mode} 1840 245 0 0 0.2 0.2 {}
+T {B header, off in test mode; L 0.5 as A's header} 1840 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2120 200 0 0 {name=MFBP L=0.15 W=40 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 170 0 0 {name=l51 sig_type=std_logic lab=fbp}
 C {devices/lab_pin.sym} 2100 200 0 0 {name=l52 sig_type=std_logic lab=ena}
@@ -125,12 +125,12 @@ C {devices/lab_pin.sym} 1160 370 0 0 {name=l67 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 1160 430 0 0 {name=l68 sig_type=std_logic lab=rfn}
 C {devices/lab_pin.sym} 1140 400 0 0 {name=l69 sig_type=std_logic lab=vss}
 T {R_F, match with gain 3} 1200 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 400 0 0 {name=MHAN L=1 W=3600 nf=360 mult=1 ad=522 as=524.9 pd=3704.4 ps=3724.98 nrd=0.0001 nrs=0.0001 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 400 0 0 {name=MHAN L=0.5 W=1800 nf=180 mult=1 ad=261 as=262.45 pd=1852.2 ps=1862.49 nrd=0.0002 nrs=0.0002 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 370 0 0 {name=l70 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1460 400 0 0 {name=l71 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1500 430 0 0 {name=l72 sig_type=std_logic lab=vra}
 C {devices/lab_pin.sym} 1500 400 0 0 {name=l73 sig_type=std_logic lab=vdd}
-T {A header, 2 mA, long L} 1520 445 0 0 0.2 0.2 {}
+T {A header, 2 mA; L 0.5 keeps the vbp line small enough to settle by 0.5 us} 1520 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=MFAN L=0.15 W=60 nf=10 mult=1 ad=8.7 as=10.44 pd=62.9 ps=75.48 nrd=0.0048 nrs=0.0048 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 370 0 0 {name=l74 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=l75 sig_type=std_logic lab=ena}
@@ -180,12 +180,12 @@ C {devices/lab_pin.sym} 1780 600 0 0 {name=l102 sig_type=std_logic lab=gm_offb}
 C {devices/lab_pin.sym} 1820 630 0 0 {name=l103 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 1820 600 0 0 {name=l104 sig_type=std_logic lab=vss}
 T {R_B switch, min size} 1840 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2120 600 0 0 {name=MHBN L=1 W=1440 nf=144 mult=1 ad=208.8 as=211.7 pd=1481.76 ps=1502.34 nrd=0.0002 nrs=0.0002 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 600 0 0 {name=MHBN L=0.5 W=720 nf=72 mult=1 ad=104.4 as=105.85 pd=740.88 ps=751.17 nrd=0.0004 nrs=0.0004 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 570 0 0 {name=l105 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2100 600 0 0 {name=l106 sig_type=std_logic lab=vbpb}
 C {devices/lab_pin.sym} 2140 630 0 0 {name=l107 sig_type=std_logic lab=vrbn}
 C {devices/lab_pin.sym} 2140 600 0 0 {name=l108 sig_type=std_logic lab=vdd}
-T {B header, long L, off in test mode} 2160 645 0 0 0.2 0.2 {}
+T {B header, off in test mode; L 0.5 as A's header} 2160 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2440 600 0 0 {name=MFBN L=0.15 W=40 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2460 570 0 0 {name=l109 sig_type=std_logic lab=fbn}
 C {devices/lab_pin.sym} 2420 600 0 0 {name=l110 sig_type=std_logic lab=ena}

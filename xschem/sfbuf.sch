@@ -12,7 +12,7 @@ C {devices/ipin.sym} -400 -140 0 0 {name=p5 lab=bp}
 C {devices/ipin.sym} -400 -100 0 0 {name=p6 lab=bn}
 C {devices/opin.sym} -400 -60 0 0 {name=p7 lab=ifp}
 C {devices/opin.sym} -400 -20 0 0 {name=p8 lab=ifn}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 L=1 W=360 nf=36 mult=1 ad=52.2 as=55.1 pd=370.44 ps=391.02 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 L=0.5 W=180 nf=18 mult=1 ad=26.1 as=27.55 pd=185.22 ps=195.51 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 lab=ifp}
@@ -34,7 +34,7 @@ C {devices/capa.sym} 250 -100 0 0 {name=C1 m=1 value=20f}
 C {devices/lab_pin.sym} 250 -130 0 0 {name=l13 lab=ifp}
 C {devices/lab_pin.sym} 250 -70 0 0 {name=l14 lab=vss}
 T {wire load to pad} 280 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=M2 L=1 W=360 nf=36 mult=1 ad=52.2 as=55.1 pd=370.44 ps=391.02 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=M2 L=0.5 W=180 nf=18 mult=1 ad=26.1 as=27.55 pd=185.22 ps=195.51 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -230 0 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 480 -200 0 0 {name=l16 lab=vbp}
 C {devices/lab_pin.sym} 520 -170 0 0 {name=l17 lab=ifn}
