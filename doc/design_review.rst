@@ -142,20 +142,22 @@ failing case, its severity, the fix and the row or run that covers it. Open case
      - ``conv`` (``gain_drop``).
    * - The output common mode still moves when the R_B bypass releases at ff_hot.
      - major
-     - The bypass lasts about 0.44 us and re-arms when ``en`` falls (9.59 mV at ff_hot with
-       the first-cut gm). Still open on the final circuit: 16.0 mV at ff_hot and 11.4 mV at
-       ss_cold in the CI run of 2675d85.
-     - ``wake`` (``vcm_settle``).
+     - The bypass lasts about 0.44 us and re-arms when ``en`` falls. What was left was the
+       settling of vbp itself (about 80 pF of L = 1 um gates on the mirror diode): every
+       device on vbp now has L = 0.5 um, and the output common mode is within 1 mV of its
+       final value at 1 us at ff_hot (``signoff sim`` of wake on e4cfb08).
+     - ``wake`` (``vcm_settle``, ``wake_vcm_final``).
    * - The stacks do not fit under B's header at ss_cold (-26.5 mV of margin, 23.7 % of
        current error).
      - major
-     - Open. Three resizes were tried; each cost gain or broke the wake.
+     - Open. Three resizes were tried; each cost gain or broke the wake. The headers at
+       L = 0.5 um for the wake raise the current error to 9.3 % at tt.
      - ``gm_node`` (``gm_header_margin``, ``gm_stack_current``).
    * - The LVT NMOS rotation switches are weak above 0.7 V at ss, -40 C (1.09 % left after
        3.5 ns).
      - major
-     - R switches with a PMOS as wide as the NMOS. A stronger P-gate stage in the phase
-       drivers is still needed for the last factor of three.
+     - R switches with a PMOS as wide as the NMOS, shorter phase lines in the redrawn core,
+       and S switches with a 48 um PMOS (0.092 % at ss_cold).
      - ``core_reset`` (``core_settle``) at every corner.
    * - The followers settle 0.5 pF to 0.1 % in 4.2 ns against 3 ns.
      - minor
@@ -164,9 +166,8 @@ failing case, its severity, the fix and the row or run that covers it. Open case
    * - The loop bench printed a floor of 76.3 degrees wherever a step showed no ringing.
      - major
      - Loop gain in .ac, broken at one point in the bench's own copy of the gm netlist, for
-       the R_F loop and for the R_B loop in common mode. The step stays as a check. The
-       bench does not yet find R_B under the gm cell's new instance names, so it gives no
-       margin on the final circuit.
+       the R_F loop and for the R_B loop in common mode (the short R_B pieces on the gm
+       nodes). The step stays as a check.
      - ``loop`` (``match_stability``, ``bias_loop_stability``).
    * - Test mode cannot see the leak that lowers the running first pole.
      - major
@@ -181,8 +182,8 @@ failing case, its severity, the fix and the row or run that covers it. Open case
    * - The tester clock that a1 and a2 tolerate is not stated.
      - minor
      - tmode prints the droop of X within one step, and takes its tester frequency as a
-       parameter.
-     - ``tmode`` (``x_droop_pct``); the 100 kHz runs are listed in ``signoff/pending``.
+       parameter; a1 and a2 hold at 100 kHz at every corner.
+     - ``tmode`` (``x_droop_pct``) and its 100 kHz runs on e4cfb08, in the README.
    * - Matching of vcm against B's output common mode and of the gm output current is not
        held over mismatch.
      - major
@@ -195,11 +196,27 @@ failing case, its severity, the fix and the row or run that covers it. Open case
    * - CI took 270 CPU-minutes.
      - major
      - conv runs its woken and settled windows side by side, wake compares two 1 us runs side
-       by side, pdown and power are short, and the extracted core's fingers are merged. Still
-       open: 219 CPU-minutes and 33 minutes in the CI run of 2675d85.
+       by side, pdown and power are short, and the extracted core's fingers are merged. conv
+       and wake keep ngspice's default trtol, which the co-simulated sequencer's XSPICE
+       devices had cut to 1, with a 20 ps largest step; tmode and overlap use KLU.
      - The CPU table in the README, from the CI run.
    * - The crossings were never run.
      - major
-     - ``make crossings`` runs each block's shortest bench at the six crossings. Only tiso
-       has been run there.
-     - The crossings table in the README, when run.
+     - ``make crossings`` runs each block's shortest bench at the six crossings.
+     - The crossings table in the README.
+   * - The drawn core put 113 to 121 fF of wiring on each LO line, and the LO driver, sized
+       for the switches' gates, left both LO gates of a side on at ss_cold (conv 1.1 dB).
+     - blocker
+     - Switch columns under the array with one track bundle between them, LO lines and gm
+       nodes joined above the stack; LO driver with standard-Vt PMOS and a stronger chain.
+     - ``lodrv`` (``lodrv_swing``, ``lodrv_hold``, ``lodrv_gap``) and ``conv``.
+   * - gm_node, loop and s11 tied the test pins to ground, which the pin hold gates connect
+       to vcm.
+     - major
+     - The test pins sit on pads in every bench.
+     - ``gm_node`` (``gm_vcm``, ``gm_cp``), ``loop``, ``s11``.
+   * - The planted cascode slip in test mode is no longer caught on the final circuit.
+     - major
+     - It stays planted as a listed miss; a second slip, B's header gates on the ungated
+       bias, is caught by test_isolation.
+     - The faults of ``signoff/felspar_mix.toml``.

@@ -123,7 +123,10 @@ stage could not switch it in time and the phases overlapped by 1.09 ns at ff_hot
 Charge injection of the S switches
 ----------------------------------
 Wider S switches raised a1 in test mode, because half of their signal-dependent channel
-charge lands on C_H when S opens. S is N 80 um and P 16 um.
+charge lands on C_H when S opens. S was N 80 um and P 16 um. With the redrawn core's
+shorter phase lines a PMOS of 48 um fits: core_settle reads 0.092 % at ss_cold (0.112 % with
+32 um, 0.138 % with 16 um) and tmode a1 0.3808 at ff_hot (``signoff sim`` runs of core_reset
+and tmode on the change after e4cfb08).
 
 Operating point failed on the extracted core
 --------------------------------------------
@@ -263,17 +266,13 @@ ff_hot).
 
 Open failures on the final circuit
 ----------------------------------
-These were seen in the CI run of 2675d85 and are not fixed yet. Each stands in
-``signoff/pending``.
+These stand in ``signoff/pending`` with their figures and attempts (figures from the local
+``signoff run`` of the circuit of e4cfb08, with conv and wake before their time-step change):
 
-* Conversion gain fell to 8.8 dB at tt and 1.1 dB at ss_cold, against 13.8 dB at tt for the
-  first cut. The cause is not found. The extracted core puts about 96 fF more on each gm
-  node and the leak rose to 0.8 to 1.0 mS, and at ss_cold the longer R_B bypass with the
-  separated halves of B is the first suspect.
-* gm_node, loop and s11 tie tip and tin to ground, which the pin hold gates now connect to
-  vcm in normal mode, so vcm is pulled down in those benches (gm_vcm 308 mV at tt). The
-  benches must leave the test pins on pads.
-* The loop bench looks for R_B as XRBP and XRBN, which the gm cell now splits, so it gives
-  no margin.
-* The planted test-mode gating fault is no longer caught, because the pin hold gates keep X
-  at its common mode and a1 stays in its limits with B's NMOS cascodes at their bias.
+* gain_drop reads 1.074 dB at tt against 1 dB, with a settled -20 dBm window.
+* running_a1 reads 0.22 to 0.27, because the gm nodes leak 0.46 to 0.67 mS (gm_leak), and
+  r_out falls to 2.4 kohm at ff_hot (gm_rout).
+* B's header has no margin at ss_cold, and the header stack's current error is 8.5 to
+  25.7 % since the vbp devices went to L = 0.5 um.
+* The followers settle in 4.2 ns (sfbuf_settle).
+* The planted cascode slip in test mode is not caught.

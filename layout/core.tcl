@@ -368,9 +368,9 @@ set left_devices {
     MTPN nfet_01v8_lvt 1 1 tswn gmp tp
     MTPP pfet_01v8_lvt 1 1 tswp gmp tp
     MS1PN nfet_01v8_lvt 20 4 s1n xp c1p
-    MS1PP pfet_01v8_lvt 4 4 s1p xp c1p
+    MS1PP pfet_01v8_lvt 12 4 s1p xp c1p
     MS2PN nfet_01v8_lvt 20 4 s2n xp c2p
-    MS2PP pfet_01v8_lvt 4 4 s2p xp c2p
+    MS2PP pfet_01v8_lvt 12 4 s2p xp c2p
     MR1PN nfet_01v8_lvt 32 4 r1n c1p bp
     MR1PP pfet_01v8_lvt 32 4 r1p c1p bp
     MR2PN nfet_01v8_lvt 32 4 r2n c2p bp
@@ -390,9 +390,9 @@ set right_devices {
     MTNN nfet_01v8_lvt 1 1 tswn gmn tn
     MTNP pfet_01v8_lvt 1 1 tswp gmn tn
     MS1NN nfet_01v8_lvt 20 4 s1n xn c1n
-    MS1NP pfet_01v8_lvt 4 4 s1p xn c1n
+    MS1NP pfet_01v8_lvt 12 4 s1p xn c1n
     MS2NN nfet_01v8_lvt 20 4 s2n xn c2n
-    MS2NP pfet_01v8_lvt 4 4 s2p xn c2n
+    MS2NP pfet_01v8_lvt 12 4 s2p xn c2n
     MR1NN nfet_01v8_lvt 32 4 r1n c1n bn
     MR1NP pfet_01v8_lvt 32 4 r1p c1n bn
     MR2NN nfet_01v8_lvt 32 4 r2n c2n bn

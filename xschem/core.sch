@@ -81,8 +81,8 @@ C {devices/lab_pin.sym} 20 570 0 0 {name=l72 lab=xp}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l73 lab=s1n}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l74 lab=c1p}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l75 lab=vss}
-T {S switch, kept small: its channel charge moves a1} 40 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 600 0 0 {name=MS1PP L=0.35 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {S switch N 80, P 48: P 48 shares to 0.1 % at ss, -40 C; wider moves a1 by its channel charge} 40 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 600 0 0 {name=MS1PP L=0.35 W=48 nf=12 mult=1 ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0.00604 nrs=0.00604 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l78 lab=xp}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l79 lab=s1p}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l80 lab=c1p}
@@ -92,8 +92,8 @@ C {devices/lab_pin.sym} 620 570 0 0 {name=l83 lab=xn}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l84 lab=s1n}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l85 lab=c1n}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l86 lab=vss}
-T {S switch, kept small: its channel charge moves a1} 640 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 600 0 0 {name=MS1NP L=0.35 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {S switch N 80, P 48: P 48 shares to 0.1 % at ss, -40 C; wider moves a1 by its channel charge} 640 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 600 0 0 {name=MS1NP L=0.35 W=48 nf=12 mult=1 ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0.00604 nrs=0.00604 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l89 lab=xn}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l90 lab=s1p}
 C {devices/lab_pin.sym} 920 570 0 0 {name=l91 lab=c1n}
@@ -103,8 +103,8 @@ C {devices/lab_pin.sym} 1220 570 0 0 {name=l94 lab=xp}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l95 lab=s2n}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l96 lab=c2p}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l97 lab=vss}
-T {S switch, kept small: its channel charge moves a1} 1240 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 600 0 0 {name=MS2PP L=0.35 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {S switch N 80, P 48: P 48 shares to 0.1 % at ss, -40 C; wider moves a1 by its channel charge} 1240 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 600 0 0 {name=MS2PP L=0.35 W=48 nf=12 mult=1 ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0.00604 nrs=0.00604 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=l100 lab=xp}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l101 lab=s2p}
 C {devices/lab_pin.sym} 1520 570 0 0 {name=l102 lab=c2p}
@@ -114,8 +114,8 @@ C {devices/lab_pin.sym} 1820 570 0 0 {name=l105 lab=xn}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l106 lab=s2n}
 C {devices/lab_pin.sym} 1820 630 0 0 {name=l107 lab=c2n}
 C {devices/lab_pin.sym} 1820 600 0 0 {name=l108 lab=vss}
-T {S switch, kept small: its channel charge moves a1} 1840 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 600 0 0 {name=MS2NP L=0.35 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {S switch N 80, P 48: P 48 shares to 0.1 % at ss, -40 C; wider moves a1 by its channel charge} 1840 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 600 0 0 {name=MS2NP L=0.35 W=48 nf=12 mult=1 ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0.00604 nrs=0.00604 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 630 0 0 {name=l111 lab=xn}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l112 lab=s2p}
 C {devices/lab_pin.sym} 2120 570 0 0 {name=l113 lab=c2n}
