@@ -264,6 +264,26 @@ conv and wake use it. tmode and overlap use KLU (a third off tmode, a1 moved by 
 and pdown averages two clock periods in place of eight (1.679 against 1.673 uA at
 ff_hot).
 
+Co-simulated sequencer lost in a path with capitals
+---------------------------------------------------
+A CI run in a fresh clone under ``/tmp/ci.oAen`` gave no conv figure at any corner ("0
+falling strobe edges") and seq_running 0 in wake: ngspice handed Icarus the absolute path
+of the compiled sequencer in lower case, which named no file, so the sequencer never ran;
+one wake run hung on it until it was stopped. The clones in which earlier runs passed had
+no capitals in their paths. The command benches now link the compiled sequencer into each
+run folder and name it ``./phase_seq.vvp``, as signoff does for its own decks.
+
+Gain lost on extraction
+-----------------------
+conv at tt on the circuit of e4cfb08 gave 14.16 dB with the core's schematic and 13.06 dB
+with its extraction, the same bench settings in both (``signoff sim`` of conv, with and
+without ``--schematic``). The extraction adds about 180 fF to each X node (276 against
+97 fF), 200 fF of wiring to each C_R plate, 300 fF to each C_B plate and 34 fF to each gm
+node. The charge on the larger X and plate capacitances makes a smaller voltage, and the gm
+node wiring adds to the leak; the two shares were not separated by simulation. No further
+fix: the redrawing already cut each gm node's wiring from 71 fF, plus 40 fF to the other gm
+node, to 34 fF plus 2.5 fF, and the gain holds its row at every corner.
+
 Open failures on the final circuit
 ----------------------------------
 These stand in ``signoff/pending`` with their figures and attempts (figures from the local

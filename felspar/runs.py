@@ -22,7 +22,16 @@ def write_deck(folder, name, text):
     """A run folder holding the deck, with the kit's header, the cells and the co-simulated sequencer included."""
     run = Path(folder) / name
     run.mkdir(parents=True, exist_ok=True)
-    sequencer = (ROOT / "spice/phase_seq_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+    # The compiled sequencer is linked into the run folder under a lower-case name: in one CI
+    # run ngspice handed Icarus the absolute path in lower case, which found no file and hung.
+    compiled = run / "phase_seq.vvp"
+    if compiled.is_symlink() or compiled.exists():
+        compiled.unlink()
+    compiled.symlink_to(ROOT / "build/seq/phase_seq.vvp")
+    sequencer = (ROOT / "spice/phase_seq_cosim.spice").read_text().replace("$ROOT/build/seq/phase_seq.vvp",
+                                                                           "./phase_seq.vvp")
+    if "./phase_seq.vvp" not in sequencer:
+        raise MeasurementError("spice/phase_seq_cosim.spice no longer names $ROOT/build/seq/phase_seq.vvp")
     (run / "phase_seq_cosim.spice").write_text(sequencer)
     title, body = text.split("\n", 1)
     includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], run / "phase_seq_cosim.spice",

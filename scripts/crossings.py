@@ -67,6 +67,7 @@ def main():
     parser.add_argument("--crossings", nargs="*", default=list(CROSSINGS))
     parser.add_argument("--benches", nargs="*", default=BENCHES)
     parser.add_argument("--jobs", type=int, default=6)
+    parser.add_argument("--table", type=Path, default=FOLDER / "table.csv", help="where to write the table")
     options = parser.parse_args()
     FOLDER.mkdir(parents=True, exist_ok=True)
     unknown = [name for name in options.crossings if name not in CROSSINGS]
@@ -78,7 +79,7 @@ def main():
         results = list(pool.map(lambda name: run_crossing(name, options.benches), options.crossings))
 
     # write the table
-    table = FOLDER / "table.csv"
+    table = options.table
     with table.open("w", newline="") as output:
         writer = csv.writer(output)
         writer.writerow(["crossing", "settings", "bench", "row", "value", "unit"])

@@ -1,8 +1,10 @@
-"""Markdown table of every row of a configuration, from the values.csv of one signoff run
+"""Markdown tables of the README, from the values of signoff runs
 
-The README's results tables are printed by this script and pasted in, with the run named
-beside them. A row with no value at a corner shows a dash; mismatch rows show the range
-of their samples.
+With a configuration and the values.csv of one signoff run, it prints every row of the
+configuration at the three corners; a row with no value at a corner shows a dash, and
+mismatch rows show the range of their samples. With --crossings and the table.csv that
+scripts/crossings.py writes, it prints every row at each crossing. The README's tables are
+printed by this script and pasted in, with the run named beside them.
 """
 
 import argparse
@@ -33,11 +35,38 @@ def limit(row):
     return " ".join(parts) + unit
 
 
+def crossings_table(path):
+    """Every row of the crossings run, one column for each crossing in the order of the file."""
+    found = list(csv.DictReader(path.open()))
+    if not found or "crossing" not in found[0]:
+        sys.exit(f"results_table: {path} holds no crossings")
+    names = list(dict.fromkeys(v["crossing"] for v in found))
+    settings = {v["crossing"]: v["settings"] for v in found}
+    rows = list(dict.fromkeys((v["bench"], v["row"]) for v in found))
+    print("| Bench | Row | " + " | ".join(settings[n] for n in names) + " |")
+    print("|---|---|" + "---|" * len(names))
+    for bench, row in rows:
+        cells = []
+        for name in names:
+            values = [v for v in found if v["crossing"] == name and v["bench"] == bench and v["row"] == row]
+            cells.append(" ".join(f"{float(v['value']):.4g}" if v["value"] else v["unit"] for v in values) or "–")
+        print(f"| {bench} | {row} | " + " | ".join(cells) + " |")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("config", type=Path)
-    parser.add_argument("values", type=Path)
+    parser.add_argument("config", type=Path, nargs="?")
+    parser.add_argument("values", type=Path, nargs="?")
+    parser.add_argument("--crossings", type=Path, help="table.csv of scripts/crossings.py")
     options = parser.parse_args()
+    if options.crossings:
+        try:
+            crossings_table(options.crossings)
+        except (OSError, KeyError, ValueError) as error:
+            sys.exit(f"results_table: {error}")
+        return
+    if not options.config or not options.values:
+        sys.exit("results_table: give a configuration and a values.csv, or --crossings")
     try:
         found = list(csv.DictReader(options.values.open()))
         rows = rows_of(options.config)
