@@ -113,15 +113,16 @@ def settle_figures(prefix, woken, settled, woken_name):
 def main(mode):
     folder = Path(os.environ["SIGNOFF_DIR"])
     # The run enabled from its operating point starts with its slow bias nodes settled; its
-    # drift from 0.5 us to 1 us shows that the rest has settled too. At ss_cold the common mode
-    # of the sampling chain still moves 7 mV between 0.25 us and 0.5 us, so it runs the full 1 us.
-    settled_windows = [("early", 0.5e-6), ("settled", 1.0e-6)]
+    # drift from 1 us to 1.5 us shows that the rest has settled too. At ss_cold the common mode
+    # of the sampling chain relaxes with about 0.2 us after the operating point and still moved
+    # 2.6 mV between 0.5 us and 1 us, so the reference runs to 1.5 us.
+    settled_windows = [("early", 1.0e-6), ("settled", 1.5e-6)]
 
     if mode == "wake":
         # cold run from power-down and a settled run from the enabled operating point
         cold_windows = [("woken", 1.0e-6)]
         cold = write_deck(folder, "cold", "wake from power-down", COLD, 1.0e-6 + WINDOW, cold_windows)
-        settled = write_deck(folder, "settled", "enabled from its operating point", SETTLED, 1.0e-6 + WINDOW,
+        settled = write_deck(folder, "settled", "enabled from its operating point", SETTLED, 1.5e-6 + WINDOW,
                              settled_windows)
         logs = runs.run_all([cold, settled], "wake")
         cold_values = values(cold, logs["cold"], cold_windows)
@@ -135,7 +136,8 @@ def main(mode):
         settle_figures("", cold_values, settled_values, "woken")
     else:
         # one run settled from its operating point, stopped and enabled again
-        warm_windows = settled_windows + [("warm", WARM_RISE + 1.0e-6)]
+        # the warm run stops at 1.02 us, so its reference windows end before the stop
+        warm_windows = [("early", 0.5e-6), ("settled", 1.0e-6), ("warm", WARM_RISE + 1.0e-6)]
         warm = write_deck(folder, "warm", "enable again after a stop", WARM, WARM_RISE + 1.0e-6 + WINDOW,
                           warm_windows)
         warm_values = values(warm, runs.run_all([warm], "wake")["warm"], warm_windows)

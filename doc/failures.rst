@@ -242,8 +242,11 @@ Reference run still moving at ss_cold
 -------------------------------------
 A wake reference run of 0.5 us, with its drift taken from 0.25 us to 0.5 us, moved 7.1 mV
 at ss_cold against at most 2.5 mV (``signoff sim`` of wake). The common mode of the whole
-sampling chain (gm nodes, X, both C_R and C_B) relaxes towards vcm with about 0.18 us there
-after the operating point. The reference runs the full 1 us again.
+sampling chain (gm nodes, X, both C_R and C_B) relaxes towards vcm with about 0.2 us there
+after the operating point. With the reference at 1 us it still moved 2.57 mV from 0.5 us
+to 1 us in the CI run of 53720c5. The reference now runs to 1.5 us and takes its drift
+from 1 us to 1.5 us: 0.09, 0.17 and 0.22 mV at tt, ss_cold and ff_hot (``signoff sim`` of
+wake).
 
 IF followers clip at ss_cold
 ----------------------------
@@ -286,13 +289,15 @@ node, to 34 fF plus 2.5 fF, and the gain holds its row at every corner.
 
 Open failures on the final circuit
 ----------------------------------
-These stand in ``signoff/pending`` with their figures and attempts (figures from the local
-``signoff run`` of the circuit of e4cfb08, with conv and wake before their time-step change):
+These stand in ``signoff/pending`` with their figures and attempts (figures from the CI run
+of 53720c5):
 
-* gain_drop reads 1.074 dB at tt against 1 dB, with a settled -20 dBm window.
+* gain_drop reads 1.070 dB at tt against 1 dB, with a settled -20 dBm window.
 * running_a1 reads 0.22 to 0.27, because the gm nodes leak 0.46 to 0.67 mS (gm_leak), and
   r_out falls to 2.4 kohm at ff_hot (gm_rout).
 * B's header has no margin at ss_cold, and the header stack's current error is 8.5 to
   25.7 % since the vbp devices went to L = 0.5 um.
 * The followers settle in 4.2 ns (sfbuf_settle).
 * The planted cascode slip in test mode is not caught.
+* At the crossings of the ranges, conv_gain, gain_drop, phase_gap and core_settle each miss
+  once (item crossing_misses).

@@ -8,7 +8,7 @@ mkdir -p build/demo
 rm -f "$run/command.log"
 
 # run the whole circuit in the background and report while it runs
-echo "demo: simulating the whole circuit at tt, 1.64 us from enable beside 0.88 us from a settled start, one core each (about 25 minutes)"
+echo "demo: simulating the whole circuit at tt, 1.64 us from enable beside 0.88 us from a settled start, one core each (about 6 minutes)"
 signoff sim signoff/felspar_mix.toml conv --corner tt > "$log" 2>&1 &
 job=$!
 start=$SECONDS

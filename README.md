@@ -113,34 +113,35 @@ the held samples of both windows and the spectrum of the small-signal window.
 
 `layout/core.tcl` draws the 46 one-picofarad units of C_H, C_R1, C_R2 and C_B as one
 common-centroid array, symmetric about the differential axis, each capacitor's units
-reversed in halves, inside a ring of dummy units, with the switch stacks on both sides.
-`signoff/felspar_mix_core.toml` holds it to zero DRC errors in KLayout's and Magic's decks,
-an LVS match and capacitance extraction, and runs `core_tmode`, the test-mode recovery of a1
-and a2 on the extracted core alone.
+reversed in halves, inside a ring of dummy units. The two columns of switches stand under
+the array, either side of its axis, with one bundle of gate, supply, gm, vcm and test
+tracks between them; the LO lines and the gm nodes join above the columns, next to the LO
+and test switches, and every other net joins below them. Each gm node carries 34 fF of
+wiring and each LO line 30 to 34 fF. `signoff/felspar_mix_core.toml` holds the core to zero
+DRC errors in KLayout's and Magic's decks, an LVS match and capacitance extraction, and runs
+`core_tmode`, the test-mode recovery of a1 and a2 on the extracted core alone.
 
 ![The sampling core](doc/core_layout.png)
 
-The table compares the core's schematic, with its former wire-load estimates, against its
-extraction at tt. The capacitances are per node, to ground and to other nets, from the
-extraction of the drawing before the pin hold gates were added, which changed no
-capacitor or switch net. The schematic and extracted a1 and a2 of the core alone come from
-`core_tmode` (the schematic with `--schematic`) on that drawing. No conv run compares the
-gain of the two netlists with the same gm cell, so the gain is not in the table.
+The table compares the core's schematic, which has no wire loads any more, against its
+extraction at tt, both on the circuit of e4cfb08 (S switches with a 16 um PMOS). The gain
+comes from conv at tt with the same bench settings (`signoff sim ... conv --corner tt`, with
+`--schematic` for the schematic column), a1 and a2 from `core_tmode`, X from core_reset's
+common-mode probe with every switch open, and the plate wiring is the sum of the extracted
+capacitance from each plate to nets other than the capacitor plates.
 
 | Quantity at tt | Schematic | Extracted |
 |---|---|---|
-| core_tmode a1 | 0.3838 | 0.3875 |
-| core_tmode a2 | 0.6648 | 0.6589 |
-| X, per node | 147 fF | 274 fF |
-| C_R1 plate wiring, per node | 65 fF | 176 to 182 fF |
-| C_B plate wiring, per node | 120 fF | 287 to 292 fF |
+| conv gain at 1.5625 MHz | 14.16 dB | 13.06 dB |
+| conv drop at -20 dBm | 1.23 dB | 1.08 dB |
+| core_tmode a1 | 0.3764 | 0.3782 |
+| core_tmode a2 | 0.6665 | 0.6635 |
+| X, per node | 97 fF | 276 fF |
+| C_R1 plate wiring, per node | none | 199 to 204 fF |
+| C_B plate wiring, per node | none | 301 to 307 fF |
 
-X gains the most, from about 300 um of metal 3 from the switch column to the C_H rows and
-the junctions of the S switches, and Magic adds about 47 fF of fringe between the plates of
-every unit, the same share on each capacitor. Together they raise a1 by about 1 % and lower
-a2 by about 0.9 %, which is more than the 0.3 dB and 1 % that the design review allows
-without a note; `doc/failures.rst` gives the cause of each step.
-
+The gain falls by 1.1 dB on extraction, more than the 0.3 dB that the design review allows
+without a note; `doc/failures.rst` gives the cause. a1 and a2 move by 0.5 %.
 
 ## Ports
 
@@ -172,8 +173,11 @@ vcm, so the tester's pads never pull the common mode of X away. A tester forces 
 current between tip and tin during the first period, clocks the chip at 1 MHz, and reads
 the IF output at the end of each period. a1 and a2 are the roots of a least-squares fit to
 the free decay, the smaller root taken as a1 (`felspar/tmode.py`). tmode prints the droop of
-X within one period (`x_droop_pct`). The slowest tester clock at which a1 and a2 hold at
-every corner has not been measured on the final core yet (see `signoff/pending`).
+X within one period (`x_droop_pct`). With a 100 kHz tester clock (`signoff sim
+signoff/felspar_mix.toml tmode --corner tt,ss_cold,ff_hot --at tester_freq=1e5` on the
+circuit of e4cfb08) a1 reads 0.3747, 0.3744 and 0.3774 and a2 0.6639, 0.6648 and 0.6639 at
+tt, ss_cold and ff_hot, with X drooping 0.17 %, 0.15 % and -0.59 % within one step, so a1
+and a2 hold at every corner with a tester clock of 100 kHz. Slower clocks were not run.
 
 ## Building and testing
 
@@ -186,7 +190,7 @@ failing item stands in `signoff/pending`, which is where the project stands now.
 | Command | What it does |
 |---|---|
 | `make` | netlists every xschem cell into `build/xschem`, compiles the sequencer for co-simulation and synthesises its gate-level view into `build/seq` |
-| `make demo` | runs the conversion-gain testbench at the typical corner and plots the IF samples and their spectrum into `doc/conv_tt.png`, reporting the elapsed minutes while it runs and printing the gain whether or not a row is met |
+| `make demo` | runs the conversion-gain testbench at the typical corner and plots the IF samples and their spectrum into `doc/conv_tt.png`, reporting the elapsed minutes while it runs and printing the gain whether or not a row is met; in a fresh clone of 53720c5 it took 6 min 22 s, the build included, on 8 cores shared with other runs |
 | `make check` | runs the measurement tests (pytest), then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the core in batch Magic into `build/layout/core.gds`, extracts it and merges its transistor fingers into `build/extracted/core_merged.spice` |
 | `make crossings` | runs each block's shortest bench at the six crossings of process, supply, temperature and passives into `build/crossings/table.csv` (outside CI) |
