@@ -269,10 +269,10 @@ ff_hot).
 
 Co-simulated sequencer lost in a path with capitals
 ---------------------------------------------------
-A CI run in a fresh clone under ``/tmp/ci.oAen`` gave no conv figure at any corner ("0
-falling strobe edges") and seq_running 0 in wake: ngspice handed Icarus the absolute path
-of the compiled sequencer in lower case, which named no file, so the sequencer never ran;
-one wake run hung on it until it was stopped. The clones in which earlier runs passed had
+A CI run in a fresh clone whose path had capital letters gave no conv figure at any corner
+("0 falling strobe edges") and seq_running 0 in wake: ngspice handed Icarus the absolute
+path of the compiled sequencer in lower case, which named no file, so the sequencer never
+ran; one wake run hung on it until it was stopped. The clones in which earlier runs passed had
 no capitals in their paths. The command benches now link the compiled sequencer into each
 run folder and name it ``./phase_seq.vvp``, as signoff does for its own decks.
 
