@@ -33,10 +33,7 @@ xlon lon rounded_square swing={{vdd}} freq=2.4e9 edge=30p rsrc=50 delay={{0.5/2.
 xclk clk rounded_square swing={{vdd}} freq=100e6 edge=100p rsrc=50 delay=100p
 
 * idle test pins with pad capacitance
-ctip tip 0 1p
-ctin tin 0 1p
-rtip tip 0 100meg
-rtin tin 0 100meg
+xpads tip tin idle_pads
 
 xdut vdd 0 rfp rfn lop lon clk en tmode tip tin ifp ifn smp felspar_mix
 

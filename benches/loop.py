@@ -20,6 +20,7 @@ set num_threads=1
 DECK = """felspar-mix loop gain, input match and R_B self-bias
 .include {header}
 .include {netlist}
+.include {stimulus}
 
 * supplies and controls
 vsup vdd 0 {{vdd}}
@@ -48,10 +49,7 @@ rbp bp vcm 1g
 rbn bn vcm 1g
 
 * idle test pins with pad capacitance; the pin hold gates tie them to vcm
-ctip tip 0 1p
-ctin tin 0 1p
-rtip tip 0 100meg
-rtin tin 0 100meg
+xpads tip tin idle_pads
 
 * breaks, closed for DC
 * The R_F loop is opened on the P side only. The R_B loop is opened on both
@@ -151,7 +149,8 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     opened = folder / "cells_open.spice"
     opened.write_text(open_loops(netlist))
-    run_ngspice(folder, DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=opened))
+    run_ngspice(folder, DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=opened,
+                                      stimulus=Path(__file__).resolve().parent / "stimulus.inc"))
 
     # margins from the two injections
     match, match_dc = report("match", folder, "ap", "ap_return")

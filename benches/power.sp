@@ -17,10 +17,7 @@ xrf rfp rfn rf_source emf=8.944e-3
 xlop lop rounded_square swing={vdd} freq=2.4e9 edge=30p rsrc=50
 xlon lon rounded_square swing={vdd} freq=2.4e9 edge=30p rsrc=50 delay={0.5/2.4e9}
 xclk clk rounded_square swing={vdd} freq=100e6 edge=100p rsrc=50 delay=100p
-ctip tip 0 1p
-ctin tin 0 1p
-rtip tip 0 100meg
-rtin tin 0 100meg
+xpads tip tin idle_pads
 
 xdut vdda vddgm vddlo vddph vddd 0 rfp rfn lop lon clk en tmode tip tin ifp ifn smp felspar_mix_rails
 

@@ -24,10 +24,7 @@ rbp bp vcm 1g
 rbn bn vcm 1g
 
 * idle test pins with pad capacitance; the pin hold gates tie them to vcm
-ctip tip 0 1p
-ctin tin 0 1p
-rtip tip 0 100meg
-rtin tin 0 100meg
+xpads tip tin idle_pads
 
 .control
 set num_threads=1

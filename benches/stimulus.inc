@@ -10,6 +10,14 @@ lbn b rfn 1n
 rfloat sn 0 1e9
 .ends
 
+* Idle test pins: a pad's capacitance and a leak to ground on each
+.subckt idle_pads tip tin
+ctip tip 0 1p
+ctin tin 0 1p
+rtip tip 0 100meg
+rtin tin 0 100meg
+.ends
+
 * Rail-to-rail square through a source resistance
 .subckt square out swing=1.8 freq=100e6 edge=30p delay=0 rsrc=50
 vsq a 0 pulse(0 {swing} {delay} {edge} {edge} {0.5/freq-edge} {1/freq})

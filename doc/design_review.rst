@@ -195,8 +195,8 @@ failing case, its severity, the fix and the row or run that covers it. Open case
      - ``wake`` and the whole-circuit benches.
    * - CI took 270 CPU-minutes.
      - major
-     - conv runs its woken and settled windows side by side, wake compares two 1 us runs side
-       by side, pdown and power are short, and the extracted core's fingers are merged. conv
+     - conv runs its woken and settled windows side by side, wake runs its 1 us woken run beside
+       a 1.5 us reference, pdown and power are short, and the extracted core's fingers are merged. conv
        and wake keep ngspice's default trtol, which the co-simulated sequencer's XSPICE
        devices had cut to 1, with a 20 ps largest step; tmode and overlap use KLU. The CI
        run of 81d25b6 took 98 CPU-minutes and 14 minutes.
