@@ -287,6 +287,25 @@ node wiring adds to the leak; the two shares were not separated by simulation. N
 fix: the redrawing already cut each gm node's wiring from 71 fF, plus 40 fF to the other gm
 node, to 34 fF plus 2.5 fF, and the gain holds its row at every corner.
 
+R gates still closed when Z closes, fast and cold
+-------------------------------------------------
+At ff, -40 C, 1.98 V the overlap bench gave a gap of -0.135 ns between R2 and Z2 and 0.14 ns
+between R1 and Z1 (``signoff sim`` of overlap with ``--at temp=-40``), while every corner
+held. The gate-level sequencer leaves 0.67 ns between r2 falling and z2 rising, and Z2's
+NMOS gate passes half supply 0.17 ns after z2. R2's NMOS gate fell 0.23 ns after r2, but its
+PMOS gate rose 0.79 ns after it, and 0.98 ns in the first period after enable, when the
+plates, which start at 0.99 V from the operating point, sit at 0.87 V against 0.69 V in
+later periods. The P-gate stage of the R drivers (2/5 um with a high-Vt PMOS) was sized in
+the first cut, and it has driven 2 x 128 um of PMOS gate at L = 0.35 um since the R switches
+gained their PMOS. Z2 closes 0.12 ns sooner than Z1, because the gate-level view drives z2
+from smp through a buffer while z1 comes straight from a four-input NOR, so R2 against Z2
+was the worst pair. The stage is now 3/10 um with a standard-Vt PMOS, which is on in
+power-down, so the phase drivers still leak 1.7 nA at ff_hot. At the same crossing the R1
+and R2 gaps are now 0.76 and 0.565 ns, and the smallest gap at any corner or crossing is S1
+against S2 there, 0.28 ns (``signoff sim`` of overlap at the three corners and the four
+crossings). core_reset and tmode at tt read as before (settle 0.063 %, a1 0.3734, a2
+0.6646).
+
 Open failures on the final circuit
 ----------------------------------
 These stand in ``signoff/pending`` with their figures and attempts (figures from the CI run
@@ -299,5 +318,5 @@ of 53720c5):
   25.7 % since the vbp devices went to L = 0.5 um.
 * The followers settle in 4.2 ns (sfbuf_settle).
 * The planted cascode slip in test mode is not caught.
-* At the crossings of the ranges, conv_gain, gain_drop, phase_gap and core_settle each miss
-  once (item crossing_misses).
+* At the crossings of the ranges, conv_gain, gain_drop and core_settle each miss once (item
+  crossing_misses).

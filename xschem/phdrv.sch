@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 620 270 0 0 {name=l37 lab=s1n}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l38 lab=s1_b}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l40 lab=vss}
-T {drives 2 x 64 um LVT NMOS gates} 640 240 0 0 0.2 0.2 {}
+T {drives 2 x 80 um LVT NMOS gates} 640 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 300 0 0 {name=MS1BP L=0.15 W=14 nf=1 mult=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 330 0 0 {name=l43 lab=s1n}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l44 lab=s1_b}
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 620 570 0 0 {name=l81 lab=s2n}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l82 lab=s2_b}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l84 lab=vss}
-T {drives 2 x 64 um LVT NMOS gates} 640 540 0 0 0.2 0.2 {}
+T {drives 2 x 80 um LVT NMOS gates} 640 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 600 0 0 {name=MS2BP L=0.15 W=14 nf=1 mult=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l87 lab=s2n}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l88 lab=s2_b}
@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 620 870 0 0 {name=l125 lab=r1n}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l126 lab=r1_b}
 C {devices/lab_pin.sym} 620 930 0 0 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 620 900 0 0 {name=l128 lab=vss}
-T {drives 2 x 64 um LVT NMOS gates} 640 840 0 0 0.2 0.2 {}
+T {drives 2 x 128 um LVT NMOS gates} 640 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 900 0 0 {name=MR1BP L=0.15 W=14 nf=1 mult=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 930 0 0 {name=l131 lab=r1n}
 C {devices/lab_pin.sym} 880 900 0 0 {name=l132 lab=r1_b}
@@ -151,13 +151,13 @@ C {devices/lab_pin.sym} 1520 930 0 0 {name=l142 lab=r1}
 C {devices/lab_pin.sym} 1480 900 0 0 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 1520 870 0 0 {name=l144 lab=r1_d}
 C {devices/lab_pin.sym} 1520 900 0 0 {name=l145 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=MR1CN L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=MR1CN L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 870 0 0 {name=l147 lab=r1p}
 C {devices/lab_pin.sym} 1780 900 0 0 {name=l148 lab=r1_d}
 C {devices/lab_pin.sym} 1820 930 0 0 {name=l149 lab=vss}
 C {devices/lab_pin.sym} 1820 900 0 0 {name=l150 lab=vss}
-T {drives PMOS gates} 1840 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 900 0 0 {name=MR1CP L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {drives 2 x 128 um PMOS gates, standard-Vt P opens R before Z closes and is on in power-down} 1840 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 900 0 0 {name=MR1CP L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 930 0 0 {name=l153 lab=r1p}
 C {devices/lab_pin.sym} 2080 900 0 0 {name=l154 lab=r1_d}
 C {devices/lab_pin.sym} 2120 870 0 0 {name=l155 lab=vdd}
@@ -178,7 +178,7 @@ C {devices/lab_pin.sym} 620 1170 0 0 {name=l169 lab=r2n}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l170 lab=r2_b}
 C {devices/lab_pin.sym} 620 1230 0 0 {name=l171 lab=vss}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l172 lab=vss}
-T {drives 2 x 64 um LVT NMOS gates} 640 1140 0 0 0.2 0.2 {}
+T {drives 2 x 128 um LVT NMOS gates} 640 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 1200 0 0 {name=MR2BP L=0.15 W=14 nf=1 mult=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 1230 0 0 {name=l175 lab=r2n}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l176 lab=r2_b}
@@ -195,13 +195,13 @@ C {devices/lab_pin.sym} 1520 1230 0 0 {name=l186 lab=r2}
 C {devices/lab_pin.sym} 1480 1200 0 0 {name=l187 lab=vss}
 C {devices/lab_pin.sym} 1520 1170 0 0 {name=l188 lab=r2_d}
 C {devices/lab_pin.sym} 1520 1200 0 0 {name=l189 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=MR2CN L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=MR2CN L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1170 0 0 {name=l191 lab=r2p}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l192 lab=r2_d}
 C {devices/lab_pin.sym} 1820 1230 0 0 {name=l193 lab=vss}
 C {devices/lab_pin.sym} 1820 1200 0 0 {name=l194 lab=vss}
-T {drives PMOS gates} 1840 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 1200 0 0 {name=MR2CP L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {drives 2 x 128 um PMOS gates, standard-Vt P opens R before Z closes and is on in power-down} 1840 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1200 0 0 {name=MR2CP L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1230 0 0 {name=l197 lab=r2p}
 C {devices/lab_pin.sym} 2080 1200 0 0 {name=l198 lab=r2_d}
 C {devices/lab_pin.sym} 2120 1170 0 0 {name=l199 lab=vdd}
