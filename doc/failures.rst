@@ -306,6 +306,24 @@ against S2 there, 0.28 ns (``signoff sim`` of overlap at the three corners and t
 crossings). core_reset and tmode at tt read as before (settle 0.063 %, a1 0.3734, a2
 0.6646).
 
+Gain drop from B's output headroom
+----------------------------------
+At -20 dBm the gm nodes swing about 0.16 V at 2.4 GHz, because the voltage that the charge
+builds on X returns to them through the LO switches. In settled runs at -40 and -20 dBm at
+tt, B's output current lost 0.84 dB between the two levels, the core 0.19 dB and stage A
+0.12 dB. B alone with its outputs held at a fixed voltage lost only 0.45 dB, so most of the
+loss came from the output swing. B's NMOS cascode (L 0.25 um, W 16 um) needed a V_Dsat of
+about 0.4 V and had 0.41 V, so the gm node could not swing down at all. The common mode of X,
+the C_R plates and the gm nodes also dipped by 0.12 V (0.15 V at -20 dBm) for the 0.7 ns in
+every period when both S switches are open, because the S switches' NMOS injects more charge
+than their PMOS and every capacitor of the core is differential. Holding that common mode
+with a diagnostic element cut the drop by a further 0.12 dB. The NMOS cascode and its replica
+in cmgen now have L 0.15 um at the same width, and the cascode bias diode follows them: the
+drop reads 0.967 dB and the gain 13.50 dB at tt (``signoff sim`` of conv), with gm_cp
+92.3 fF. A cascode of 28 um at L 0.15 um gave 0.92 dB but 99.0 fF on each gm node at tt,
+which would exceed 100 fF at ff_hot (96.3 fF there before), and a PMOS cascode of twice the
+width moved the drop by 0.01 dB only.
+
 Open failures on the final circuit
 ----------------------------------
 These stand in ``signoff/pending`` with their figures and attempts (figures from the CI run

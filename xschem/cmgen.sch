@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 1780 200 0 0 {name=l53 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l54 sig_type=std_logic lab=vcasn}
 C {devices/lab_pin.sym} 1820 200 0 0 {name=l55 sig_type=std_logic lab=vdd}
 T {mirror copy, 33 uA} 1840 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2120 200 0 0 {name=MCN L=0.25 W=0.7 nf=1 mult=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0.4143 nrs=0.4143 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2120 200 0 0 {name=MCN L=0.15 W=0.7 nf=1 mult=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0.4143 nrs=0.4143 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2140 170 0 0 {name=l56 sig_type=std_logic lab=vcasn}
 C {devices/lab_pin.sym} 2100 200 0 0 {name=l57 sig_type=std_logic lab=vcasn}
 C {devices/lab_pin.sym} 2140 230 0 0 {name=l58 sig_type=std_logic lab=cnr}
@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} 1460 400 0 0 {name=l79 sig_type=std_logic lab=vcasp}
 C {devices/lab_pin.sym} 1500 430 0 0 {name=l80 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1500 400 0 0 {name=l81 sig_type=std_logic lab=vrr}
 T {B P cascode, one half of B} 1520 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 400 0 0 {name=MRNC L=0.25 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 400 0 0 {name=MRNC L=0.15 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 370 0 0 {name=l82 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=l83 sig_type=std_logic lab=vcasn}
 C {devices/lab_pin.sym} 1820 430 0 0 {name=l84 sig_type=std_logic lab=rnn}

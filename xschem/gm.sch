@@ -65,12 +65,12 @@ C {devices/lab_pin.sym} 180 200 0 0 {name=l29 sig_type=std_logic lab=vcpl}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l30 sig_type=std_logic lab=gmp}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l31 sig_type=std_logic lab=vrbp}
 T {B cascode, min L, small C_p} 240 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 200 0 0 {name=MBNCP L=0.25 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 200 0 0 {name=MBNCP L=0.15 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 540 170 0 0 {name=l32 sig_type=std_logic lab=gmp}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l33 sig_type=std_logic lab=vcnl}
 C {devices/lab_pin.sym} 540 230 0 0 {name=l34 sig_type=std_logic lab=bnp}
 C {devices/lab_pin.sym} 540 200 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {B cascode, small C_p} 560 245 0 0 0.2 0.2 {}
+T {B cascode, min L for the swing at -20 dBm, W for small C_p} 560 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 200 0 0 {name=MBNP L=0.15 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 860 170 0 0 {name=l36 sig_type=std_logic lab=bnp}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l37 sig_type=std_logic lab=gp}
@@ -157,12 +157,12 @@ C {devices/lab_pin.sym} 500 600 0 0 {name=l87 sig_type=std_logic lab=vcpl}
 C {devices/lab_pin.sym} 540 630 0 0 {name=l88 sig_type=std_logic lab=gmn}
 C {devices/lab_pin.sym} 540 600 0 0 {name=l89 sig_type=std_logic lab=vrbn}
 T {B cascode, min L, small C_p} 560 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 600 0 0 {name=MBNCN L=0.25 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 600 0 0 {name=MBNCN L=0.15 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 860 570 0 0 {name=l90 sig_type=std_logic lab=gmn}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l91 sig_type=std_logic lab=vcnl}
 C {devices/lab_pin.sym} 860 630 0 0 {name=l92 sig_type=std_logic lab=bnn}
 C {devices/lab_pin.sym} 860 600 0 0 {name=l93 sig_type=std_logic lab=vss}
-T {B cascode, small C_p} 880 645 0 0 0.2 0.2 {}
+T {B cascode, min L for the swing at -20 dBm, W for small C_p} 880 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 600 0 0 {name=MBNN L=0.15 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 570 0 0 {name=l94 sig_type=std_logic lab=bnn}
 C {devices/lab_pin.sym} 1140 600 0 0 {name=l95 sig_type=std_logic lab=gn}
