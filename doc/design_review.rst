@@ -161,7 +161,10 @@ failing case, its severity, the fix and the row or run that covers it. Open case
      - ``core_reset`` (``core_settle``) at every corner.
    * - The followers settle 0.5 pF to 0.1 % in 4.2 ns against 3 ns.
      - minor
-     - Open. The next stage's sampling switch is slowest at the 1.0 V output common mode.
+     - An LVT NMOS follower in an isolated p-well after each PMOS follower moves the output
+       from 1.0 V to 0.39 V, where the switch's NMOS half conducts (1.6 ns at tt and 2.3 ns
+       at ss_cold, ``signoff sim`` of sfbuf). With the input at vcm in the circuit, the
+       output reaches 0.64 V at ss_cold and the switch slows again.
      - ``sfbuf`` (``sfbuf_settle``).
    * - The loop bench printed a floor of 76.3 degrees wherever a step showed no ringing.
      - major

@@ -287,6 +287,29 @@ node wiring adds to the leak; the two shares were not separated by simulation. N
 fix: the redrawing already cut each gm node's wiring from 71 fF, plus 40 fF to the other gm
 node, to 34 fF plus 2.5 fF, and the gain holds its row at every corner.
 
+Output followers settled too slowly
+-----------------------------------
+The held sample settled to 0.1 % in 4.16 ns at tt and 4.26 ns at ss_cold against 3 ns
+(sfbuf_settle). The PMOS followers put the IF pins near 1.0 V at tt and 1.2 V at ss_cold,
+where neither half of the next stage's transmission gate conducts well: a DC sweep of
+``if_sampler`` gives 1.1 kohm at 1.0 V at tt and 13 to 88 kohm from 0.8 to 1.0 V at ss_cold,
+against at most 254 ohm below 0.55 V at every corner. Other follower widths and twice the
+current reached 3.61 ns at best, with 30 mV of headroom. Each PMOS follower now drives the
+gate of an LVT NMOS follower, which moves the output down to 0.39 V at tt (0.54 V at ss_cold,
+0.26 V at ff_hot). The NMOS follower sits in an isolated p-well with its body on its source,
+and the PMOS follower's drain goes to the output, which holds its V_SD at the NMOS V_GS and
+raises its gain from 0.94 to 0.99. The sfbuf bench gives 1.57, 2.32 and 1.23 ns at tt,
+ss_cold and ff_hot, and the supply current rises from 8.75 to 9.65 mA at tt (``signoff sim``
+of sfbuf and power).
+
+The bench holds bp and bn at 0.62 V, but in the circuit they sit near vcm (0.67 V at tt and
+0.72 V at ss_cold in the power bench), and the output follows. At ss_cold the output then
+reaches 0.64 V, where the switch slows again: a copy of the sfbuf bench with its input at
+0.75 V gives 4.2 ns at ss_cold, as the old followers did, and 1.6 ns at tt with 0.72 V. A
+lower output at ss_cold is not available, because the LVT PMOS threshold moves 0.47 V from
+ss_cold to ff_hot against 0.16 V for the LVT NMOS, and the sinks would lose their headroom
+at ff_hot.
+
 Open failures on the final circuit
 ----------------------------------
 These stand in ``signoff/pending`` with their figures and attempts (figures from the CI run
@@ -297,7 +320,6 @@ of 53720c5):
   r_out falls to 2.4 kohm at ff_hot (gm_rout).
 * B's header has no margin at ss_cold, and the header stack's current error is 8.5 to
   25.7 % since the vbp devices went to L = 0.5 um.
-* The followers settle in 4.2 ns (sfbuf_settle).
 * The planted cascode slip in test mode is not caught.
 * At the crossings of the ranges, conv_gain, gain_drop, phase_gap and core_settle each miss
   once (item crossing_misses).
