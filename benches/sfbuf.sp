@@ -30,8 +30,14 @@ xsn ifn holdn smp vdd 0 if_sampler
 
 .control
 set num_threads=1
-save v(bp) v(bn) v(ifp) v(ifn) v(holdp) v(holdn) v(smp) i(vbuf)
+save v(bp) v(bn) v(ifp) v(ifn) v(holdp) v(holdn) v(smp) i(vbuf) v(vcm_bias)
 let failed = 0
+
+* Start the plates at the bias generator's vcm, where the core holds them
+op
+let vcm_level = v(vcm_bias)
+alter vcm dc = $&vcm_level
+print vcm_level
 
 * Run the sample frames
 tran 10p 190n

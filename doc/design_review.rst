@@ -161,7 +161,12 @@ failing case, its severity, the fix and the row or run that covers it. Open case
      - ``core_reset`` (``core_settle``) at every corner.
    * - The followers settle 0.5 pF to 0.1 % in 4.2 ns against 3 ns.
      - minor
-     - Open. The next stage's sampling switch is slowest at the 1.0 V output common mode.
+     - An LVT NMOS follower in an isolated p-well after each PMOS follower moves the output
+       from 1.0 V to 0.39 V, where the switch's NMOS half conducts (1.6 ns at tt and 2.3 ns
+       at ss_cold with the input at 0.62 V). With the bench's input at vcm, as in the
+       circuit, the output reaches 0.64 V at ss_cold and the switch slows again: 1.59,
+       4.23 and 1.20 ns at tt, ss_cold and ff_hot (``signoff sim`` of sfbuf). Open at
+       ss_cold.
      - ``sfbuf`` (``sfbuf_settle``).
    * - The loop bench printed a floor of 76.3 degrees wherever a step showed no ringing.
      - major
