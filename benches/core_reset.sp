@@ -98,6 +98,28 @@ echo "r1_share_pct = $&e_r1"
 echo "settle_pct = $&settle_pct"
 echo "zres_pct = $&zres_pct"
 
+* common-mode steps as S opens (S2 at 11 ns, S1 at 23 ns)
+* X gives its largest excursion over the 2 ns gap that follows, the plates their change across it.
+let x_cm = (v(xcore.xp) + v(xcore.xn)) / 2
+let c1_cm = (v(xcore.c1p) + v(xcore.c1n)) / 2
+let c2_cm = (v(xcore.c2p) + v(xcore.c2n)) / 2
+meas tran x_cm_s2_ref find x_cm at=10.9n
+meas tran x_cm_s2_low min x_cm from=11n to=13n
+meas tran x_cm_s2_high max x_cm from=11n to=13n
+meas tran x_cm_s1_ref find x_cm at=22.9n
+meas tran x_cm_s1_low min x_cm from=23n to=25n
+meas tran x_cm_s1_high max x_cm from=23n to=25n
+meas tran c2_cm_before find c2_cm at=10.9n
+meas tran c2_cm_after find c2_cm at=12.9n
+meas tran c1_cm_before find c1_cm at=22.9n
+meas tran c1_cm_after find c1_cm at=24.9n
+let x_s2_step = max(abs(x_cm_s2_low - x_cm_s2_ref), abs(x_cm_s2_high - x_cm_s2_ref))
+let x_s1_step = max(abs(x_cm_s1_low - x_cm_s1_ref), abs(x_cm_s1_high - x_cm_s1_ref))
+let x_cm_step_mv = 1e3 * max(x_s2_step, x_s1_step)
+let plate_cm_step_mv = 1e3 * max(abs(c2_cm_after - c2_cm_before), abs(c1_cm_after - c1_cm_before))
+echo "x_cm_step_mv = $&x_cm_step_mv"
+echo "plate_cm_step_mv = $&plate_cm_step_mv"
+
 * X parasitic with every switch open
 let vdd_value = v(vdd)[0]
 alter vlo1n dc = 0

@@ -306,6 +306,63 @@ against S2 there, 0.28 ns (``signoff sim`` of overlap at the three corners and t
 crossings). core_reset and tmode at tt read as before (settle 0.063 %, a1 0.3734, a2
 0.6646).
 
+Common-mode charge of the S switches
+------------------------------------
+Every capacitor of the core floats, so X, the C_R plates and the gm nodes have little
+capacitance to ground, and each S edge moved their common mode. When S opened, core_reset
+at tt saw the common mode of X fall by 144 mV in the gap and the plates keep a step of 141 mV,
+and at ff, -40 C, 1.98 V the plates stepped 179 mV and core_settle read 0.1105 %. In the
+whole circuit at -20 dBm the common mode of X fell 113 mV in every gap (a scratch copy of
+conv's settled run, averaged over the LO period). A transient of one transistor of each kind
+gave 1.57 and 1.44 fC per um of width for the LVT NMOS at 0.6 and 0.72 V, but only 0.14 and
+0.30 fC per um for the LVT PMOS at L = 0.35 um, which is barely on at that common mode. A
+PMOS as wide as the NMOS (80 um) cut the step only to 141 mV.
+
+Each S switch now has an LVT NMOS dummy of 36 um with source and drain on X, and another on
+its C_R plate, both gated by the switch's P-gate line, so that a channel forms where the
+switch loses one. Together they take back the NMOS charge less the PMOS share. They cancel
+only if they form before the switch opens, so the P-gate stage of the S drivers is 2/32 um
+with a 2 um always-on TG, and the P gate crosses half supply about 0.1 ns ahead of the N
+gate at tt.
+
+With the plates held at the common mode of X, the R switches' own channel charge lifted the
+plates and C_B during the read-out, and R1's share error at ss_cold rose from 0.073 % to more
+than 0.3 % (scratch copies of core_reset). Each R switch therefore has a 56 um dummy on its
+C_R plate as well, gated by the R P-gate line, whose stage is now 3/16 um with a 3 um TG.
+Dummies on the C_B side were tried too. They cut the share error further but moved tmode a1
+up by another 0.005 at tt (0.3833 against 0.3782 in scratch runs), so C_B has none.
+
+Note that Magic extracts a transistor whose source and drain share a node with that node's
+whole diffusion area on its source, so the extracted X and C_R plates carry 45 to 100 um²
+of junction twice. A scratch run with the areas corrected moved tmode a1 by 0.0008.
+
+The figures below come from ``signoff sim`` runs before and after the change and from the
+drawn core's configuration. The steps are core_reset's ``x_cm_step_mv`` and
+``plate_cm_step_mv``.
+
+==================================  ===================  ================  ================
+Figure                              Where                Before            After
+==================================  ===================  ================  ================
+X common-mode step (mV)             tt, ff -40 C 1.98 V  144, 189          31, 32
+Plate common-mode step (mV)         tt, ff -40 C 1.98 V  141, 179          2.9, 5.4
+core_settle (%)                     tt, ff -40 C 1.98 V  0.063, 0.1105     0.0032, 0.0019
+core_settle (%)                     ss_cold              0.092             0.014
+core_zreset (%)                     tt, ff -40 C 1.98 V  0.058, 0.072      0.044, 0.055
+phase_gap (ns)                      tt, ff -40 C 1.98 V  0.685, 0.28       0.75, 0.515
+tmode a1                            tt, ss_cold, ff_hot  0.3734 to 0.3789  0.3794 to 0.3805
+tmode a2                            tt, ss_cold, ff_hot  0.6620 to 0.6647  0.6564 to 0.6586
+core_a1                             tt, ss_cold, ff_hot  0.3777 to 0.3794  0.3809 to 0.3832
+core_a2                             tt, ss_cold, ff_hot  0.6631 to 0.6640  0.6558 to 0.6585
+conv gain_db, drop_db               tt                   13.064, 1.070     12.956, 1.023
+phdrv_supply (mA)                   tt                   0.248             0.319
+==================================  ===================  ================  ================
+
+In the whole circuit at -20 dBm the common mode of X no longer dips in the gap and stays
+within -18 and +32 mV of its mean over the period. The drop improved less than the 0.12 dB
+that an ideal hold of the common mode of X gave, and the gain fell 0.11 dB, because the dummy
+that is on loads X (core_reset's X parasitic with every switch open, where both dummies are
+on, reads 531 fF against 299 fF).
+
 Open failures on the final circuit
 ----------------------------------
 These stand in ``signoff/pending`` with their figures and attempts (figures from the CI run
@@ -318,5 +375,5 @@ of 53720c5):
   25.7 % since the vbp devices went to L = 0.5 um.
 * The followers settle in 4.2 ns (sfbuf_settle).
 * The planted cascode slip in test mode is not caught.
-* At the crossings of the ranges, conv_gain, gain_drop and core_settle each miss once (item
+* At the crossings of the ranges, conv_gain and gain_drop each miss once (item
   crossing_misses).

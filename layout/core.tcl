@@ -360,6 +360,7 @@ set stack_top [expr {$top_join_y - [llength $top_joins] * $band_pitch}]
 
 # Switches of each side, stacked below the array: name, model, fingers, finger width, gate, source, drain.
 # The LO and test switches come first, next to the top join, so the gm and LO tracks stay short.
+# The S and R dummies have source and drain on one net and stand next to their switches.
 set left_devices {
     MLAPN nfet_01v8_lvt 2 4 lo1n gmp xp
     MLAPP pfet_01v8_lvt 2 2 lo1p gmp xp
@@ -367,14 +368,20 @@ set left_devices {
     MLBNP pfet_01v8_lvt 2 2 lo2p gmn xp
     MTPN nfet_01v8_lvt 1 1 tswn gmp tp
     MTPP pfet_01v8_lvt 1 1 tswp gmp tp
+    MS1PDX nfet_01v8_lvt 12 3 s1p xp xp
+    MS2PDX nfet_01v8_lvt 12 3 s2p xp xp
     MS1PN nfet_01v8_lvt 20 4 s1n xp c1p
     MS1PP pfet_01v8_lvt 12 4 s1p xp c1p
     MS2PN nfet_01v8_lvt 20 4 s2n xp c2p
     MS2PP pfet_01v8_lvt 12 4 s2p xp c2p
+    MS1PDC nfet_01v8_lvt 12 3 s1p c1p c1p
+    MS2PDC nfet_01v8_lvt 12 3 s2p c2p c2p
     MR1PN nfet_01v8_lvt 32 4 r1n c1p bp
     MR1PP pfet_01v8_lvt 32 4 r1p c1p bp
     MR2PN nfet_01v8_lvt 32 4 r2n c2p bp
     MR2PP pfet_01v8_lvt 32 4 r2p c2p bp
+    MR1PDC nfet_01v8_lvt 14 4 r1p c1p c1p
+    MR2PDC nfet_01v8_lvt 14 4 r2p c2p c2p
     MZ1SN nfet_01v8_lvt 22 4 z1n c1p c1n
     MZ1SP pfet_01v8_lvt 4 3 z1p c1p c1n
     MZ1PN nfet_01v8_lvt 1 2 z1n c1p vcm
@@ -389,14 +396,20 @@ set right_devices {
     MLBPP pfet_01v8_lvt 2 2 lo2p gmp xn
     MTNN nfet_01v8_lvt 1 1 tswn gmn tn
     MTNP pfet_01v8_lvt 1 1 tswp gmn tn
+    MS1NDX nfet_01v8_lvt 12 3 s1p xn xn
+    MS2NDX nfet_01v8_lvt 12 3 s2p xn xn
     MS1NN nfet_01v8_lvt 20 4 s1n xn c1n
     MS1NP pfet_01v8_lvt 12 4 s1p xn c1n
     MS2NN nfet_01v8_lvt 20 4 s2n xn c2n
     MS2NP pfet_01v8_lvt 12 4 s2p xn c2n
+    MS1NDC nfet_01v8_lvt 12 3 s1p c1n c1n
+    MS2NDC nfet_01v8_lvt 12 3 s2p c2n c2n
     MR1NN nfet_01v8_lvt 32 4 r1n c1n bn
     MR1NP pfet_01v8_lvt 32 4 r1p c1n bn
     MR2NN nfet_01v8_lvt 32 4 r2n c2n bn
     MR2NP pfet_01v8_lvt 32 4 r2p c2n bn
+    MR1NDC nfet_01v8_lvt 14 4 r1p c1n c1n
+    MR2NDC nfet_01v8_lvt 14 4 r2p c2n c2n
     MZ2SN nfet_01v8_lvt 22 4 z2n c2p c2n
     MZ2SP pfet_01v8_lvt 4 3 z2p c2p c2n
     MZ1NN nfet_01v8_lvt 1 2 z1n c1n vcm

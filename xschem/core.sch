@@ -422,3 +422,75 @@ C {devices/lab_pin.sym} 920 3630 0 0 {name=l407 lab=tin}
 C {devices/lab_pin.sym} 880 3600 0 0 {name=l408 lab=tswn}
 C {devices/lab_pin.sym} 920 3570 0 0 {name=l409 lab=vcm}
 C {devices/lab_pin.sym} 920 3600 0 0 {name=l410 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3900 0 0 {name=MS1PDX L=0.15 W=36 nf=12 mult=1 ad=5.22 as=6.09 pd=39.48 ps=46.06 nrd=0.00806 nrs=0.00806 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 3870 0 0 {name=l411 lab=xp}
+C {devices/lab_pin.sym} -20 3900 0 0 {name=l412 lab=s1p}
+C {devices/lab_pin.sym} 20 3930 0 0 {name=l413 lab=xp}
+C {devices/lab_pin.sym} 20 3900 0 0 {name=l414 lab=vss}
+T {S dummy: half of N 80 less the P charge, on as S opens} 40 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 3900 0 0 {name=MS1PDC L=0.15 W=36 nf=12 mult=1 ad=5.22 as=6.09 pd=39.48 ps=46.06 nrd=0.00806 nrs=0.00806 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 3870 0 0 {name=l415 lab=c1p}
+C {devices/lab_pin.sym} 280 3900 0 0 {name=l416 lab=s1p}
+C {devices/lab_pin.sym} 320 3930 0 0 {name=l417 lab=c1p}
+C {devices/lab_pin.sym} 320 3900 0 0 {name=l418 lab=vss}
+T {S dummy: half of N 80 less the P charge, on as S opens} 340 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 3900 0 0 {name=MS1NDX L=0.15 W=36 nf=12 mult=1 ad=5.22 as=6.09 pd=39.48 ps=46.06 nrd=0.00806 nrs=0.00806 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 3870 0 0 {name=l419 lab=xn}
+C {devices/lab_pin.sym} 580 3900 0 0 {name=l420 lab=s1p}
+C {devices/lab_pin.sym} 620 3930 0 0 {name=l421 lab=xn}
+C {devices/lab_pin.sym} 620 3900 0 0 {name=l422 lab=vss}
+T {S dummy: half of N 80 less the P charge, on as S opens} 640 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 3900 0 0 {name=MS1NDC L=0.15 W=36 nf=12 mult=1 ad=5.22 as=6.09 pd=39.48 ps=46.06 nrd=0.00806 nrs=0.00806 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 3870 0 0 {name=l423 lab=c1n}
+C {devices/lab_pin.sym} 880 3900 0 0 {name=l424 lab=s1p}
+C {devices/lab_pin.sym} 920 3930 0 0 {name=l425 lab=c1n}
+C {devices/lab_pin.sym} 920 3900 0 0 {name=l426 lab=vss}
+T {S dummy: half of N 80 less the P charge, on as S opens} 940 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 3900 0 0 {name=MS2PDX L=0.15 W=36 nf=12 mult=1 ad=5.22 as=6.09 pd=39.48 ps=46.06 nrd=0.00806 nrs=0.00806 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3870 0 0 {name=l427 lab=xp}
+C {devices/lab_pin.sym} 1180 3900 0 0 {name=l428 lab=s2p}
+C {devices/lab_pin.sym} 1220 3930 0 0 {name=l429 lab=xp}
+C {devices/lab_pin.sym} 1220 3900 0 0 {name=l430 lab=vss}
+T {S dummy: half of N 80 less the P charge, on as S opens} 1240 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 3900 0 0 {name=MS2PDC L=0.15 W=36 nf=12 mult=1 ad=5.22 as=6.09 pd=39.48 ps=46.06 nrd=0.00806 nrs=0.00806 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 3870 0 0 {name=l431 lab=c2p}
+C {devices/lab_pin.sym} 1480 3900 0 0 {name=l432 lab=s2p}
+C {devices/lab_pin.sym} 1520 3930 0 0 {name=l433 lab=c2p}
+C {devices/lab_pin.sym} 1520 3900 0 0 {name=l434 lab=vss}
+T {S dummy: half of N 80 less the P charge, on as S opens} 1540 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 3900 0 0 {name=MS2NDX L=0.15 W=36 nf=12 mult=1 ad=5.22 as=6.09 pd=39.48 ps=46.06 nrd=0.00806 nrs=0.00806 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 3870 0 0 {name=l435 lab=xn}
+C {devices/lab_pin.sym} 1780 3900 0 0 {name=l436 lab=s2p}
+C {devices/lab_pin.sym} 1820 3930 0 0 {name=l437 lab=xn}
+C {devices/lab_pin.sym} 1820 3900 0 0 {name=l438 lab=vss}
+T {S dummy: half of N 80 less the P charge, on as S opens} 1840 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 3900 0 0 {name=MS2NDC L=0.15 W=36 nf=12 mult=1 ad=5.22 as=6.09 pd=39.48 ps=46.06 nrd=0.00806 nrs=0.00806 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 3870 0 0 {name=l439 lab=c2n}
+C {devices/lab_pin.sym} 2080 3900 0 0 {name=l440 lab=s2p}
+C {devices/lab_pin.sym} 2120 3930 0 0 {name=l441 lab=c2n}
+C {devices/lab_pin.sym} 2120 3900 0 0 {name=l442 lab=vss}
+T {S dummy: half of N 80 less the P charge, on as S opens} 2140 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 4200 0 0 {name=MR1PDC L=0.15 W=56 nf=14 mult=1 ad=8.12 as=9.28 pd=60.06 ps=68.64 nrd=0.00518 nrs=0.00518 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 4170 0 0 {name=l443 lab=c1p}
+C {devices/lab_pin.sym} -20 4200 0 0 {name=l444 lab=r1p}
+C {devices/lab_pin.sym} 20 4230 0 0 {name=l445 lab=c1p}
+C {devices/lab_pin.sym} 20 4200 0 0 {name=l446 lab=vss}
+T {R dummy on the C_R plate only: about half the R charge, none on C_B to keep a2} 40 4140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 4200 0 0 {name=MR1NDC L=0.15 W=56 nf=14 mult=1 ad=8.12 as=9.28 pd=60.06 ps=68.64 nrd=0.00518 nrs=0.00518 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 4170 0 0 {name=l451 lab=c1n}
+C {devices/lab_pin.sym} 580 4200 0 0 {name=l452 lab=r1p}
+C {devices/lab_pin.sym} 620 4230 0 0 {name=l453 lab=c1n}
+C {devices/lab_pin.sym} 620 4200 0 0 {name=l454 lab=vss}
+T {R dummy on the C_R plate only: about half the R charge, none on C_B to keep a2} 640 4140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 4200 0 0 {name=MR2PDC L=0.15 W=56 nf=14 mult=1 ad=8.12 as=9.28 pd=60.06 ps=68.64 nrd=0.00518 nrs=0.00518 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 4170 0 0 {name=l459 lab=c2p}
+C {devices/lab_pin.sym} 1180 4200 0 0 {name=l460 lab=r2p}
+C {devices/lab_pin.sym} 1220 4230 0 0 {name=l461 lab=c2p}
+C {devices/lab_pin.sym} 1220 4200 0 0 {name=l462 lab=vss}
+T {R dummy on the C_R plate only: about half the R charge, none on C_B to keep a2} 1240 4140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 4200 0 0 {name=MR2NDC L=0.15 W=56 nf=14 mult=1 ad=8.12 as=9.28 pd=60.06 ps=68.64 nrd=0.00518 nrs=0.00518 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 4170 0 0 {name=l467 lab=c2n}
+C {devices/lab_pin.sym} 1780 4200 0 0 {name=l468 lab=r2p}
+C {devices/lab_pin.sym} 1820 4230 0 0 {name=l469 lab=c2n}
+C {devices/lab_pin.sym} 1820 4200 0 0 {name=l470 lab=vss}
+T {R dummy on the C_R plate only: about half the R charge, none on C_B to keep a2} 1840 4140 0 0 0.2 0.2 {}

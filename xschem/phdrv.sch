@@ -52,13 +52,13 @@ C {devices/lab_pin.sym} 920 330 0 0 {name=l43 lab=s1n}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l44 lab=s1_b}
 C {devices/lab_pin.sym} 920 270 0 0 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 920 300 0 0 {name=l46 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MS1DN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MS1DN L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l48 lab=s1}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l50 lab=s1_d}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l51 lab=vss}
-T {always-on TG matches the input stage delay} 1240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 300 0 0 {name=MS1DP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {wide always-on TG: the P gate leads, so the dummies form before S opens} 1240 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 300 0 0 {name=MS1DP L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 330 0 0 {name=l54 lab=s1}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1520 270 0 0 {name=l56 lab=s1_d}
@@ -68,8 +68,8 @@ C {devices/lab_pin.sym} 1820 270 0 0 {name=l59 lab=s1p}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l60 lab=s1_d}
 C {devices/lab_pin.sym} 1820 330 0 0 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 1820 300 0 0 {name=l62 lab=vss}
-T {drives PMOS gates} 1840 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 300 0 0 {name=MS1CP L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {drives 2 x 48 um PMOS and 4 x 36 um dummy gates} 1840 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 300 0 0 {name=MS1CP L=0.15 W=32 nf=1 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 330 0 0 {name=l65 lab=s1p}
 C {devices/lab_pin.sym} 2080 300 0 0 {name=l66 lab=s1_d}
 C {devices/lab_pin.sym} 2120 270 0 0 {name=l67 lab=vdd}
@@ -96,13 +96,13 @@ C {devices/lab_pin.sym} 920 630 0 0 {name=l87 lab=s2n}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l88 lab=s2_b}
 C {devices/lab_pin.sym} 920 570 0 0 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 920 600 0 0 {name=l90 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MS2DN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MS2DN L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l92 lab=s2}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l94 lab=s2_d}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l95 lab=vss}
-T {always-on TG matches the input stage delay} 1240 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 600 0 0 {name=MS2DP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {wide always-on TG: the P gate leads, so the dummies form before S opens} 1240 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 600 0 0 {name=MS2DP L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=l98 lab=s2}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 1520 570 0 0 {name=l100 lab=s2_d}
@@ -112,8 +112,8 @@ C {devices/lab_pin.sym} 1820 570 0 0 {name=l103 lab=s2p}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l104 lab=s2_d}
 C {devices/lab_pin.sym} 1820 630 0 0 {name=l105 lab=vss}
 C {devices/lab_pin.sym} 1820 600 0 0 {name=l106 lab=vss}
-T {drives PMOS gates} 1840 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 600 0 0 {name=MS2CP L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {drives 2 x 48 um PMOS and 4 x 36 um dummy gates} 1840 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 600 0 0 {name=MS2CP L=0.15 W=32 nf=1 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 630 0 0 {name=l109 lab=s2p}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l110 lab=s2_d}
 C {devices/lab_pin.sym} 2120 570 0 0 {name=l111 lab=vdd}
@@ -140,13 +140,13 @@ C {devices/lab_pin.sym} 920 930 0 0 {name=l131 lab=r1n}
 C {devices/lab_pin.sym} 880 900 0 0 {name=l132 lab=r1_b}
 C {devices/lab_pin.sym} 920 870 0 0 {name=l133 lab=vdd}
 C {devices/lab_pin.sym} 920 900 0 0 {name=l134 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MR1DN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MR1DN L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 870 0 0 {name=l136 lab=r1}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l137 lab=vdd}
 C {devices/lab_pin.sym} 1220 930 0 0 {name=l138 lab=r1_d}
 C {devices/lab_pin.sym} 1220 900 0 0 {name=l139 lab=vss}
-T {always-on TG matches the input stage delay} 1240 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 900 0 0 {name=MR1DP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {wide always-on TG: the P gate leads, so the dummies form before R opens} 1240 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 900 0 0 {name=MR1DP L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 930 0 0 {name=l142 lab=r1}
 C {devices/lab_pin.sym} 1480 900 0 0 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 1520 870 0 0 {name=l144 lab=r1_d}
@@ -156,8 +156,8 @@ C {devices/lab_pin.sym} 1820 870 0 0 {name=l147 lab=r1p}
 C {devices/lab_pin.sym} 1780 900 0 0 {name=l148 lab=r1_d}
 C {devices/lab_pin.sym} 1820 930 0 0 {name=l149 lab=vss}
 C {devices/lab_pin.sym} 1820 900 0 0 {name=l150 lab=vss}
-T {drives 2 x 128 um PMOS gates, standard-Vt P opens R before Z closes and is on in power-down} 1840 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 900 0 0 {name=MR1CP L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {drives 2 x 128 um PMOS and 2 x 56 um dummy gates, standard-Vt P opens R before Z closes and is on in power-down} 1840 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 900 0 0 {name=MR1CP L=0.15 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 930 0 0 {name=l153 lab=r1p}
 C {devices/lab_pin.sym} 2080 900 0 0 {name=l154 lab=r1_d}
 C {devices/lab_pin.sym} 2120 870 0 0 {name=l155 lab=vdd}
@@ -184,13 +184,13 @@ C {devices/lab_pin.sym} 920 1230 0 0 {name=l175 lab=r2n}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l176 lab=r2_b}
 C {devices/lab_pin.sym} 920 1170 0 0 {name=l177 lab=vdd}
 C {devices/lab_pin.sym} 920 1200 0 0 {name=l178 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MR2DN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MR2DN L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1170 0 0 {name=l180 lab=r2}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l181 lab=vdd}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l182 lab=r2_d}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l183 lab=vss}
-T {always-on TG matches the input stage delay} 1240 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 1200 0 0 {name=MR2DP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {wide always-on TG: the P gate leads, so the dummies form before R opens} 1240 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 1200 0 0 {name=MR2DP L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1230 0 0 {name=l186 lab=r2}
 C {devices/lab_pin.sym} 1480 1200 0 0 {name=l187 lab=vss}
 C {devices/lab_pin.sym} 1520 1170 0 0 {name=l188 lab=r2_d}
@@ -200,8 +200,8 @@ C {devices/lab_pin.sym} 1820 1170 0 0 {name=l191 lab=r2p}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l192 lab=r2_d}
 C {devices/lab_pin.sym} 1820 1230 0 0 {name=l193 lab=vss}
 C {devices/lab_pin.sym} 1820 1200 0 0 {name=l194 lab=vss}
-T {drives 2 x 128 um PMOS gates, standard-Vt P opens R before Z closes and is on in power-down} 1840 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1200 0 0 {name=MR2CP L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {drives 2 x 128 um PMOS and 2 x 56 um dummy gates, standard-Vt P opens R before Z closes and is on in power-down} 1840 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1200 0 0 {name=MR2CP L=0.15 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1230 0 0 {name=l197 lab=r2p}
 C {devices/lab_pin.sym} 2080 1200 0 0 {name=l198 lab=r2_d}
 C {devices/lab_pin.sym} 2120 1170 0 0 {name=l199 lab=vdd}

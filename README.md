@@ -172,12 +172,15 @@ Again on the final circuit of c73a7ba:
 `layout/core.tcl` draws the 46 one-picofarad units of C_H, C_R1, C_R2 and C_B as one
 common-centroid array, symmetric about the differential axis, each capacitor's units
 reversed in halves, inside a ring of dummy units. The two columns of switches stand under
-the array, either side of its axis, with one bundle of gate, supply, gm, vcm and test
-tracks between them; the LO lines and the gm nodes join above the columns, next to the LO
-and test switches, and every other net joins below them. Each gm node carries 34 fF of
-wiring and each LO line 30 to 34 fF. `signoff/felspar_mix_core.toml` holds the core to zero
-DRC errors in KLayout's and Magic's decks, an LVS match and capacitance extraction, and runs
-`core_tmode`, the test-mode recovery of a1 and a2 on the extracted core alone.
+the array, either side of its axis, with one bundle of gate, supply, gm, vcm and test tracks
+between them; the LO lines and the gm nodes join above the columns, next to the LO and test
+switches, and every other net joins below them. Each gm node carries 34 fF of wiring and
+each LO line 30 to 34 fF. Each S switch has an LVT NMOS dummy on X and another on its C_R
+plate, and each R switch one on its C_R plate, all gated by the switch's P-gate line, so
+that the channel charge a switch leaves when it opens is taken back and the common mode of X
+and the plates holds (`doc/failures.rst`). `signoff/felspar_mix_core.toml` holds the core to
+zero DRC errors in KLayout's and Magic's decks, an LVS match and capacitance extraction, and
+runs `core_tmode`, the test-mode recovery of a1 and a2 on the extracted core alone.
 
 ![The sampling core](doc/core_layout.png)
 
