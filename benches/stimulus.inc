@@ -25,7 +25,7 @@ rs a out {rsrc}
 .ends
 
 * Next stage: kit transmission gate and 0.5 pF MIM sampler clocked by smp
-* At the IF output's 0.26 to 0.64 V common mode the NMOS half of the gate carries the charge.
+* The gate is sized for 0.5 pF at 50 MHz with the input near 1.2 V, where the NMOS half is weak.
 .subckt if_sampler in hold smp vdd vss
 xinv smpb smp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvp smpb smp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

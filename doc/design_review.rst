@@ -161,12 +161,9 @@ failing case, its severity, the fix and the row or run that covers it. Open case
      - ``core_reset`` (``core_settle``) at every corner.
    * - The followers settle 0.5 pF to 0.1 % in 4.2 ns against 3 ns.
      - minor
-     - An LVT NMOS follower in an isolated p-well after each PMOS follower moves the output
-       from 1.0 V to 0.39 V, where the switch's NMOS half conducts (1.6 ns at tt and 2.3 ns
-       at ss_cold with the input at 0.62 V). With the bench's input at vcm, as in the
-       circuit, the output reaches 0.64 V at ss_cold and the switch slows again: 1.59,
-       4.23 and 1.20 ns at tt, ss_cold and ff_hot (``signoff sim`` of sfbuf). Open at
-       ss_cold.
+     - Open. The bench now starts the plates at vcm, as in the circuit (4.07, 4.11 and
+       2.16 ns). An NMOS follower after each PMOS follower gave 1.59 ns at tt and 4.23 ns at
+       ss_cold but broke tmode's fit at ff, 85 C, 1.62 V, so it was not kept.
      - ``sfbuf`` (``sfbuf_settle``).
    * - The loop bench printed a floor of 76.3 degrees wherever a step showed no ringing.
      - major

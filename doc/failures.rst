@@ -331,22 +331,20 @@ The held sample settled to 0.1 % in 4.16 ns at tt and 4.26 ns at ss_cold against
 where neither half of the next stage's transmission gate conducts well: a DC sweep of
 ``if_sampler`` gives 1.1 kohm at 1.0 V at tt and 13 to 88 kohm from 0.8 to 1.0 V at ss_cold,
 against at most 254 ohm below 0.55 V at every corner. Other follower widths and twice the
-current reached 3.61 ns at best, with 30 mV of headroom. Each PMOS follower now drives the
-gate of an LVT NMOS follower, which moves the output down to 0.39 V at tt (0.54 V at ss_cold,
-0.26 V at ff_hot). The NMOS follower sits in an isolated p-well with its body on its source,
-and the PMOS follower's drain goes to the output, which holds its V_SD at the NMOS V_GS and
-raises its gain from 0.94 to 0.99. The sfbuf bench gives 1.57, 2.32 and 1.23 ns at tt,
-ss_cold and ff_hot, and the supply current rises from 8.75 to 9.65 mA at tt (``signoff sim``
-of sfbuf and power).
+current reached 3.61 ns at best, with 30 mV of headroom.
 
 The bench held bp and bn at 0.62 V, but in the circuit they sit near vcm (0.67 V at tt and
 0.72 V at ss_cold in the power bench), and the output follows. The bench now starts the
-plates at cmgen's vcm (0.719, 0.746 and 0.698 V), and the held sample settles in 1.59, 4.23
-and 1.20 ns at tt, ss_cold and ff_hot (``signoff sim`` of sfbuf; the old followers gave
-4.07, 4.11 and 2.16 ns in the same bench). At ss_cold the output sits at 0.64 V, where the
-switch slows again. A lower output at ss_cold is not available, because the LVT PMOS
-threshold moves 0.47 V from ss_cold to ff_hot against 0.16 V for the LVT NMOS, and the sinks
-would lose their headroom at ff_hot. sfbuf_settle stays open at ss_cold.
+plates at cmgen's vcm (0.719, 0.746 and 0.698 V), where the PMOS followers settle in 4.07,
+4.11 and 2.16 ns at tt, ss_cold and ff_hot (``signoff sim`` of sfbuf).
+
+An LVT NMOS follower in an isolated p-well after each PMOS follower moved the output down to
+about 0.4 V at tt and settled in 1.59, 4.23 and 1.20 ns in the same bench, for 0.9 mA more
+at tt. At ss_cold its output reaches 0.64 V, where the switch slows again, and at ff, 85 C,
+1.62 V the test-mode steps read through it no longer fit two real poles (tmode's fit found
+complex roots, sum 1.096 and product 0.356, where the PMOS followers give a1 0.3802 and a2
+0.6608, ``signoff sim`` of tmode at that crossing). The cause there was not isolated. The
+PMOS followers are kept, and sfbuf_settle stays open.
 
 Common-mode charge of the S switches
 ------------------------------------
@@ -415,7 +413,7 @@ of 53720c5):
   r_out falls to 2.4 kohm at ff_hot (gm_rout).
 * B's header has no margin at ss_cold, and the header stack's current error is 8.5 to
   25.7 % since the vbp devices went to L = 0.5 um.
-* The followers settle in 4.23 ns at ss_cold (sfbuf_settle).
+* The followers settle in 4.07 ns at tt and 4.11 ns at ss_cold (sfbuf_settle).
 * The planted cascode slip in test mode is not caught.
 * At the crossings of the ranges, conv_gain and gain_drop each miss once (item
   crossing_misses).

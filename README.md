@@ -215,7 +215,7 @@ without a note; `doc/failures.rst` gives the cause. a1 and a2 move by 0.5 %.
 | en | input | enable, high active; low is power-down |
 | tmode | input | production test mode, high active |
 | tip, tin | input | test current port for a floating tester current source; leave open in the application, because outside the test period each pin is held at vcm through about 1 to 2 kohm |
-| ifp, ifn | output | buffered IF voltage, into the next stage's 0.5 pF sampler; common mode 0.44 V at tt and 0.64 V at ss_cold |
+| ifp, ifn | output | buffered IF voltage, into the next stage's 0.5 pF sampler |
 | smp | output | 50 MHz strobe for the next stage, high while the output is valid |
 
 The sequencer's phases are listed below. H is the window with ck and ckd both high, L the
