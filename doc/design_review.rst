@@ -137,8 +137,12 @@ failing case, its severity, the fix and the row or run that covers it. Open case
    * - The -20 dBm window at ss_cold is not settled, because B's self-bias recovers through
        R_B and C_c with about 7 us.
      - major
-     - Open. conv prints the fit residual of each window (``resid_small_mv``,
-       ``resid_large_mv``).
+     - conv's -20 dBm window starts from the operating point, and conv prints the fit
+       residual of each window (``resid_small_mv``, ``resid_large_mv``). What was left at
+       tt was compression: the gm nodes swing about 0.16 V at -20 dBm and the common mode
+       of X dipped 0.12 V whenever both S switches were open. B's NMOS cascode at minimum
+       length and NMOS dummies on the S and R switches bring the drop to 0.922 dB at tt
+       (``signoff sim`` of conv on d035c68).
      - ``conv`` (``gain_drop``).
    * - The output common mode still moves when the R_B bypass releases at ff_hot.
      - major

@@ -408,7 +408,6 @@ Open failures on the final circuit
 These stand in ``signoff/pending`` with their figures and attempts (figures from the CI run
 of 53720c5):
 
-* gain_drop reads 1.070 dB at tt against 1 dB, with a settled -20 dBm window.
 * running_a1 reads 0.22 to 0.27, because the gm nodes leak 0.46 to 0.67 mS (gm_leak), and
   r_out falls to 2.4 kohm at ff_hot (gm_rout).
 * B's header has no margin at ss_cold, and the header stack's current error is 8.5 to
