@@ -406,13 +406,13 @@ on, reads 531 fF against 299 fF).
 Open failures on the final circuit
 ----------------------------------
 These stand in ``signoff/pending`` with their figures and attempts (figures from the CI run
-of 53720c5):
+of 6466ccb):
 
-* running_a1 reads 0.22 to 0.27, because the gm nodes leak 0.46 to 0.67 mS (gm_leak), and
-  r_out falls to 2.4 kohm at ff_hot (gm_rout).
+* running_a1 reads 0.22 to 0.27, because the gm nodes leak 0.48 to 0.67 mS (gm_leak), and
+  r_out falls to 2.35 kohm at ff_hot (gm_rout).
 * B's header has no margin at ss_cold, and the header stack's current error is 8.5 to
-  25.7 % since the vbp devices went to L = 0.5 um.
+  25.6 % since the vbp devices went to L = 0.5 um.
 * The followers settle in 4.07 ns at tt and 4.11 ns at ss_cold (sfbuf_settle).
 * The planted cascode slip in test mode is not caught.
-* At the crossings of the ranges, conv_gain and gain_drop each miss once (item
+* At the crossings of the ranges, some rows met at the corners miss once (item
   crossing_misses).

@@ -23,7 +23,7 @@ extraction.
 ## Results
 
 Every figure below comes from `signoff run signoff/felspar_mix.toml` in one run of `.ci/run`
-in a fresh clone of commit 81d25b6, at the three corners of the specification: tt (1.8 V,
+in a fresh clone of commit 6466ccb, at the three corners of the specification: tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 The sampling core is the extracted layout with its transistor fingers merged, and every other
 block is its schematic; the schematic blocks keep their estimated wire loads. The rows down
@@ -36,70 +36,70 @@ figure is an estimate from .noise plus kT/C. The table is printed by
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| function_tt | conv.gain_db | ≥ 8 dB | 13.06 | – | – |
-| conv_gain | conv.gain_db | ≥ 8 dB | 13.06 | 8.892 | 13.09 |
-| s11 | s11.s11_db | ≤ -8 dB | -13.06 | -10.37 | -15.61 |
-| gain_drop | conv.drop_db | ≤ 1 dB | 1.07 | 0.165 | 0.682 |
-| vcm_settle | wake.vcm_err_mv | ≤ 10 mV | 0.077 | 3.787 | 0.8116 |
-| igm_settle | wake.igm_err_pct | ≤ 2 % | 0.0002122 | 0.001222 | 0.0001237 |
-| supply_current | power.idd_ma | ≤ 12 mA | 8.752 | – | – |
-| pd_current | pdown.idd_ua | ≤ 5 uA | 0.01624 | 0.008625 | 1.68 |
-| a1 | tmode.a1 | ≥ 0.35625 ≤ 0.39375 | 0.3738 | 0.3747 | 0.3808 |
-| a2 | tmode.a2 | ≥ 0.63365 ≤ 0.70035 | 0.6644 | 0.6645 | 0.6602 |
-| a1_mismatch | tmode.a1 | ≥ 0.35625 ≤ 0.39375 | 0.3712 to 0.3758 (10 samples) | – | – |
-| a2_mismatch | tmode.a2 | ≥ 0.63365 ≤ 0.70035 | 0.6633 to 0.6659 (10 samples) | – | – |
+| function_tt | conv.gain_db | ≥ 8 dB | 13.38 | – | – |
+| conv_gain | conv.gain_db | ≥ 8 dB | 13.38 | 9.283 | 13.8 |
+| s11 | s11.s11_db | ≤ -8 dB | -13.11 | -10.41 | -15.64 |
+| gain_drop | conv.drop_db | ≤ 1 dB | 0.922 | 0.315 | 0.634 |
+| vcm_settle | wake.vcm_err_mv | ≤ 10 mV | 0.673 | 5.394 | 0.2425 |
+| igm_settle | wake.igm_err_pct | ≤ 2 % | 0.0001929 | 0.001258 | 0.0001462 |
+| supply_current | power.idd_ma | ≤ 12 mA | 8.833 | – | – |
+| pd_current | pdown.idd_ua | ≤ 5 uA | 0.0162 | 0.008597 | 1.681 |
+| a1 | tmode.a1 | ≥ 0.35625 ≤ 0.39375 | 0.3795 | 0.3803 | 0.381 |
+| a2 | tmode.a2 | ≥ 0.63365 ≤ 0.70035 | 0.6582 | 0.6586 | 0.6561 |
+| a1_mismatch | tmode.a1 | ≥ 0.35625 ≤ 0.39375 | 0.3784 to 0.3823 (10 samples) | – | – |
+| a2_mismatch | tmode.a2 | ≥ 0.63365 ≤ 0.70035 | 0.6563 to 0.6589 (10 samples) | – | – |
 | model_agreement | model.gain_err_db | ≤ 1 dB | – | – | – |
-| match_stability | loop.pm_deg | ≥ 45 deg | 88.13 | 90.88 | 91.94 |
-| bias_loop_stability | loop.pm_bias_deg | ≥ 45 deg | 72.97 | 62.24 | 91.67 |
+| match_stability | loop.pm_deg | ≥ 45 deg | 87.97 | 90.78 | 91.83 |
+| bias_loop_stability | loop.pm_bias_deg | ≥ 45 deg | 77.73 | 69.2 | 91.3 |
 | bias_startup | startup.ratio | ≥ 0.98 ≤ 1.02 | 1 | 1 | 1 |
 | seq_bench | seq.failures | ≤ 0 | – | – | – |
 | seq_setup_slack | flow.setup_slack_ns | ≥ 0 ns | – | – | – |
 | seq_hold_slack | flow.hold_slack_ns | ≥ 0 ns | – | – | – |
 | seq_route_violations | flow.violations | ≤ 0 | – | – | – |
-| nf_dsb | noise.nf_db | ≤ 8 dB | 10.29 | 8.968 | 12.18 |
+| nf_dsb | noise.nf_db | ≤ 8 dB | 10.07 | 8.892 | 11.72 |
 | atten_25m | model.atten_db | ≥ 15 dB | – | – | – |
-| running_a1 | conv.a1_run | ≥ 0.3 | 0.2662 | 0.2653 | 0.2203 |
-| running_a2 | conv.a2_run | ≥ 0.63365 ≤ 0.70035 | 0.6626 | 0.6902 | 0.6627 |
-| test_isolation | tiso.r_test_mohm | ≥ 16 Mohm | 4.55e+04 | 4.764e+04 | 67.48 |
-| wake_vcm_final | wake.vcm_drift_mv | ≤ 2.5 mV | 0.089 | 0.172 | 0.2211 |
-| wake_igm_final | wake.igm_drift_pct | ≤ 0.5 % | 0.0001736 | 0.0001111 | 7.872e-05 |
+| running_a1 | conv.a1_run | ≥ 0.3 | 0.266 | 0.2494 | 0.2247 |
+| running_a2 | conv.a2_run | ≥ 0.63365 ≤ 0.70035 | 0.6595 | 0.6925 | 0.6589 |
+| test_isolation | tiso.r_test_mohm | ≥ 16 Mohm | 3.475e+04 | 4.001e+04 | 31.94 |
+| wake_vcm_final | wake.vcm_drift_mv | ≤ 2.5 mV | 0.176 | 0.156 | 0.6957 |
+| wake_igm_final | wake.igm_drift_pct | ≤ 0.5 % | 3.857e-05 | 7.401e-05 | 0.0002249 |
 | seq_running | wake.seq_running | ≥ 1 | 1 | 1 | 1 |
-| lodrv_supply | power.lodrv_ma | ≤ 2.6 mA | 1.884 | – | – |
-| phdrv_supply | power.phdrv_ma | ≤ 0.45 mA | 0.2475 | – | – |
-| gm_cp | gm_node.cp_ff | ≤ 100 fF | 91.4 | 92.39 | 96.35 |
-| gm_rout | gm_node.rout_kohm | ≥ 5 kohm | 6.921 | 25.06 | 2.377 |
-| gm_leak | gm_node.leak_ms | ≤ 0.4 mS | 0.511 | 0.4634 | 0.6728 |
-| gm_header_margin | gm_node.hdr_margin_mv | ≥ 50 mV | 147.2 | -15.28 | 119.5 |
-| gm_stack_current | gm_node.istack_err_pct | ≤ 5 % | 9.309 | 25.73 | 8.502 |
-| gm_vcm | gm_node.vcm_err_mv | ≤ 5 mV | 0.003263 | 0.004792 | 0.002534 |
-| gm_vcm_mismatch | gm_node.vcm_err_mv | ≤ 5 mV | 0.8385 to 3.928 (10 samples) | – | – |
-| gm_offset | gm_offset.vos_mv | ≤ 80 mV | 0.9682 to 14.05 (10 samples) | – | – |
-| core_zreset | core_reset.zres_pct | ≤ 0.1 % | 0.05829 | 0.04467 | 0.07451 |
-| core_settle | core_reset.settle_pct | ≤ 0.1 % | 0.06266 | 0.09206 | 0.04543 |
+| lodrv_supply | power.lodrv_ma | ≤ 2.6 mA | 1.883 | – | – |
+| phdrv_supply | power.phdrv_ma | ≤ 0.45 mA | 0.3193 | – | – |
+| gm_cp | gm_node.cp_ff | ≤ 100 fF | 92.3 | 93.59 | 94.64 |
+| gm_rout | gm_node.rout_kohm | ≥ 5 kohm | 6.025 | 19.44 | 2.354 |
+| gm_leak | gm_node.leak_ms | ≤ 0.4 mS | 0.526 | 0.4749 | 0.6666 |
+| gm_header_margin | gm_node.hdr_margin_mv | ≥ 50 mV | 147.9 | -15.02 | 120.9 |
+| gm_stack_current | gm_node.istack_err_pct | ≤ 5 % | 9.294 | 25.63 | 8.471 |
+| gm_vcm | gm_node.vcm_err_mv | ≤ 5 mV | 0.003163 | 0.00472 | 0.002628 |
+| gm_vcm_mismatch | gm_node.vcm_err_mv | ≤ 5 mV | 0.8528 to 3.92 (10 samples) | – | – |
+| gm_offset | gm_offset.vos_mv | ≤ 80 mV | 1.293 to 14.86 (10 samples) | – | – |
+| core_zreset | core_reset.zres_pct | ≤ 0.1 % | 0.04447 | 0.03886 | 0.05659 |
+| core_settle | core_reset.settle_pct | ≤ 0.1 % | 0.00318 | 0.01442 | 0.007253 |
 | clkin_delay_min | clkin.d_ns | ≥ 0.3 ns | 0.7479 | 1.183 | 0.573 |
 | clkin_delay_max | clkin.d_ns | ≤ 1.5 ns | 0.7479 | 1.183 | 0.573 |
 | lodrv_current | lodrv.idd_ma | ≤ 2.6 mA | 1.886 | – | – |
 | lodrv_gap | lodrv.gap_ps | ≤ 0 ps | 0 | 0 | 0 |
-| lodrv_swing | lodrv.swing_pct | ≥ 90 % | 107.7 | 109.5 | 106.2 |
+| lodrv_swing | lodrv.swing_pct | ≥ 90 % | 107.7 | 109.4 | 106.2 |
 | lodrv_hold | lodrv.hold_ok | ≥ 1 | 1 | 1 | 1 |
-| sfbuf_gain | sfbuf.gain | ≥ 0.9 | 0.9359 | 0.9392 | 0.9245 |
-| sfbuf_settle | sfbuf.settle_ns | ≤ 3 ns | 4.162 | 4.256 | 2.089 |
+| sfbuf_gain | sfbuf.gain | ≥ 0.9 | 0.939 | 0.949 | 0.927 |
+| sfbuf_settle | sfbuf.settle_ns | ≤ 3 ns | 4.068 | 4.107 | 2.161 |
 | sfbuf_headroom | sfbuf.headroom_mv | ≥ 150 mV | 599.5 | 246 | 905.3 |
-| phase_gap | overlap.gap_ns | ≥ 0 ns | 0.625 | 1.05 | 0.17 |
+| phase_gap | overlap.gap_ns | ≥ 0 ns | 0.75 | 1.37 | 0.525 |
 
 The drawn core's own configuration (`signoff run signoff/felspar_mix_core.toml`, SIGNOFF
 PASS in the same CI run) adds core_a1 and core_a2, core_tmode on the extracted core alone
-with the limits of a1 and a2: a1 0.3780, 0.3777 and 0.3794 and a2 0.6636, 0.6640 and 0.6631 at tt,
-ss_cold and ff_hot, with zero DRC errors in KLayout's and Magic's decks, an LVS match and
-the planted layout fault caught by LVS.
+with the limits of a1 and a2: a1 0.3816, 0.3809 and 0.3832 and a2 0.6579, 0.6585 and 0.6558
+at tt, ss_cold and ff_hot, with zero DRC errors in KLayout's and Magic's decks, an LVS match
+and the planted layout fault caught by LVS.
 
 The plot is drawn by `felspar.plot` from the tt conv runs of the same CI run: the held
 samples of both windows and the spectrum of the small-signal window.
 
 ![IF samples and spectrum at tt](doc/conv_tt.png)
 
-At tt the two other tones of the small-signal window read 10.20 dB at 6.25 MHz and 5.55 dB at
-12.5 MHz, and the fit puts the running poles at 0.266 and 0.663 (same run). The lone-tone
+At tt the two other tones of the small-signal window read 10.56 dB at 6.25 MHz and 5.94 dB at
+12.5 MHz, and the fit puts the running poles at 0.266 and 0.660 (same run). The lone-tone
 run (`signoff sim signoff/felspar_mix.toml conv_alone --corner tt` on the circuit of
 e4cfb08) gives 13.095 dB at 1.5625 MHz against 13.059 dB with all three tones in a conv run
 of the same circuit and bench settings, so the two other tones move the specification's
@@ -116,56 +116,50 @@ current 0.0001, 0.0017 and 0.0002 % from it, at tt, ss_cold and ff_hot, against 
 
 ### Crossings
 
-`make crossings` ran each block's shortest bench at the six crossings of the ranges on the
-circuit of e4cfb08 (`build/crossings`); the table is printed by `scripts/results_table.py
---crossings`. That circuit differs from the final one only in the S switches' PMOS (16 um
-against 48 um), so core_reset, overlap and tmode, which that switch touches, ran again at
-every crossing on the final circuit of c73a7ba (second table). A row missed at a crossing
-that is not missed at a corner is listed in `signoff/pending` (item crossing_misses).
+`make crossings` runs each block's shortest bench at the six crossings of the ranges, and
+`scripts/results_table.py --crossings` prints the table. Every block that changed since the
+first crossings ran again on the final circuit of d035c68 (`scripts/crossings.py --benches
+...`, folders `build/signoff/<crossing>.sim.<bench>`). A row missed at a crossing that is not
+missed at a corner is listed in `signoff/pending` (item crossing_misses).
 
 | Bench | Row | ss, -40 C, 1.98 V | ff, 85 C, 1.62 V | ss, 85 C, 1.62 V | ff, -40 C, 1.98 V | ff, 85 C, 1.98 V, R and C high | ss, -40 C, 1.62 V, R and C low |
 |---|---|---|---|---|---|---|---|
-| gm_node | gm_cp | 92.4 | 95.35 | 94.75 | 88.25 | 92.61 | 91.55 |
-| gm_node | gm_rout | 22.8 | 2.608 | 7.35 | 6.809 | 3.527 | 19.5 |
-| gm_node | gm_leak | 0.4654 | 0.6494 | 0.5228 | 0.497 | 0.5863 | 0.4651 |
-| gm_node | gm_header_margin | 281.8 | -54.19 | -26.93 | 396.4 | 439 | -61.85 |
-| gm_node | gm_stack_current | 9.047 | 26.7 | 21.01 | 7.372 | 3.971 | 47.23 |
-| gm_node | gm_vcm | 0.003617 | 0.0008591 | 0.005492 | 0.002655 | 0.004331 | 0.00419 |
-| tiso | test_isolation | 4.763e+04 | 62.99 | 136.8 | 4.758e+04 | 63.14 | 4.764e+04 |
-| s11 | s11 | -10.99 | -15.75 | -10.2 | -14.85 | -11.35 | -13.28 |
-| loop | match_stability | 87.2 | 94.28 | 91.31 | 86.71 | 97.85 | 88.69 |
-| loop | bias_loop_stability | 46.26 | 93.04 | 89.51 | 73.03 | 88.76 | 72.37 |
+| gm_node | gm_cp | 93.51 | 94.06 | 94.71 | 90.2 | 93.67 | 92.52 |
+| gm_node | gm_rout | 17.45 | 2.533 | 7.14 | 4.461 | 3.103 | 16.06 |
+| gm_node | gm_leak | 0.4775 | 0.6489 | 0.5246 | 0.5451 | 0.6108 | 0.4752 |
+| gm_node | gm_header_margin | 282.4 | -53.87 | -26.8 | 398.9 | 440.4 | -61.88 |
+| gm_node | gm_stack_current | 9.037 | 26.59 | 20.97 | 7.338 | 3.955 | 47.26 |
+| gm_node | gm_vcm | 0.003547 | 0.0005854 | 0.005572 | 0.002517 | 0.004355 | 0.004162 |
+| core_reset | core_zreset | 0.0427 | 0.04521 | 0.06311 | 0.05523 | 0.04582 | 0.04221 |
+| core_reset | core_settle | 0.001549 | 0.005486 | 0.04333 | 0.001853 | 0.005666 | 0.001323 |
+| overlap | phase_gap | 0.69 | 0.825 | 1.18 | 0.515 | 0.525 | 1.37 |
+| sfbuf | sfbuf_gain | 0.9534 | 0.9242 | 0.9351 | 0.9448 | 0.9277 | 0.9487 |
+| sfbuf | sfbuf_settle | 4.074 | 3.709 | 4.167 | 2.956 | 3.311 | 3.181 |
+| sfbuf | sfbuf_headroom | 614.3 | 536.4 | 401.9 | 783.3 | 998.5 | 194.5 |
+| pdown | pd_current | 0.008832 | 0.775 | 0.02248 | 0.01235 | 1.68 | 0.008592 |
+| tmode | a1 | 0.3783 | 0.3813 | 0.3792 | 0.3766 | 0.3798 | 0.3808 |
+| tmode | a2 | 0.6593 | 0.6561 | 0.6586 | 0.6588 | 0.658 | 0.657 |
+| conv | function_tt | 13.71 | 11.38 | 7.572 | 16.49 | 9.021 | 11.31 |
+| conv | conv_gain | 13.71 | 11.38 | 7.572 | 16.49 | 9.021 | 11.31 |
+| conv | gain_drop | 1.356 | 0.67 | 0.212 | 0.914 | 0.758 | 0.666 |
+| conv | running_a1 | 0.2852 | 0.2388 | 0.3013 | 0.2401 | 0.2525 | 0.2285 |
+| conv | running_a2 | 0.6593 | 0.6594 | 0.6625 | 0.6597 | 0.6609 | 0.6784 |
+| tiso | test_isolation | 4e+04 | 30.82 | 92.39 | 3.97e+04 | 30.61 | 4.001e+04 |
+| s11 | s11 | -11.04 | -15.78 | -10.25 | -14.87 | -11.41 | -13.33 |
+| loop | match_stability | 86.99 | 94.16 | 91.11 | 86.6 | 97.74 | 88.55 |
+| loop | bias_loop_stability | 54.67 | 92.76 | 87.77 | 86.2 | 89.78 | 73.3 |
 | startup | bias_startup | 1 | 1 | 1 | 1 | 1 | 1 |
-| core_reset | core_zreset | 0.0569 | 0.06004 | 0.05748 | 0.07353 | 0.06123 | 0.05503 |
-| core_reset | core_settle | 0.005773 | 0.00946 | 0.1204 | 0.05375 | 0.019 | 0.07014 |
+
+lodrv and clkin have not changed since the circuit of e4cfb08, where `make crossings` gave:
+
+| Bench | Row | ss, -40 C, 1.98 V | ff, 85 C, 1.62 V | ss, 85 C, 1.62 V | ff, -40 C, 1.98 V | ff, 85 C, 1.98 V, R and C high | ss, -40 C, 1.62 V, R and C low |
+|---|---|---|---|---|---|---|---|
 | lodrv | lodrv_current | 2.051 | 1.726 | 1.695 | 2.039 | 2.154 | 1.604 |
 | lodrv | lodrv_gap | 0 | 0 | 0 | 0 | 0 | 0 |
 | lodrv | lodrv_swing | 108.1 | 107.2 | 108 | 107.1 | 106.2 | 109.5 |
 | lodrv | lodrv_hold | 1 | 1 | 1 | 1 | 1 | 1 |
 | clkin | clkin_delay_min | 0.6569 | 0.8434 | 1.139 | 0.5011 | 0.573 | 1.183 |
 | clkin | clkin_delay_max | 0.6569 | 0.8434 | 1.139 | 0.5011 | 0.573 | 1.183 |
-| overlap | phase_gap | 0.58 | 0.2 | 1.05 | -0.135 | 0.17 | 1.105 |
-| sfbuf | sfbuf_gain | 0.9411 | 0.9229 | 0.9265 | 0.9426 | 0.9266 | 0.9473 |
-| sfbuf | sfbuf_settle | 4.257 | 3.7 | 4.251 | 2.787 | 3.286 | 4.153 |
-| sfbuf | sfbuf_headroom | 614.3 | 536.4 | 401.9 | 783.3 | 998.5 | 194.5 |
-| pdown | pd_current | 0.008674 | 0.7747 | 0.02261 | 0.01227 | 1.68 | 0.00872 |
-| tmode | a1 | 0.3712 | 0.3787 | 0.3767 | 0.3681 | 0.381 | 0.3741 |
-| tmode | a2 | 0.6664 | 0.6607 | 0.6639 | 0.6668 | 0.6606 | 0.6643 |
-| conv | function_tt | 13.58 | 10.78 | 7.161 | 16.2 | 8.463 | 10.91 |
-| conv | conv_gain | 13.58 | 10.78 | 7.161 | 16.2 | 8.463 | 10.91 |
-| conv | gain_drop | 1.404 | 0.72 | 0.42 | 0.973 | 0.814 | 0.531 |
-| conv | running_a1 | 0.2985 | 0.2321 | 0.3015 | 0.2401 | 0.2603 | 0.2605 |
-| conv | running_a2 | 0.6611 | 0.6629 | 0.6621 | 0.6639 | 0.6621 | 0.6688 |
-
-Again on the final circuit of c73a7ba:
-
-| Bench | Row | ss, -40 C, 1.98 V | ff, 85 C, 1.62 V | ss, 85 C, 1.62 V | ff, -40 C, 1.98 V | ff, 85 C, 1.98 V, R and C high | ss, -40 C, 1.62 V, R and C low |
-|---|---|---|---|---|---|---|---|
-| core_reset | core_zreset | 0.05595 | 0.05893 | 0.05741 | 0.07232 | 0.06023 | 0.05407 |
-| core_reset | core_settle | 0.01029 | 0.01583 | 0.08674 | 0.1105 | 0.03565 | 0.04619 |
-| overlap | phase_gap | 0.58 | 0.18 | 1.03 | -0.135 | 0.17 | 1.05 |
-| tmode | a1 | 0.3699 | 0.3805 | 0.3773 | 0.368 | 0.3815 | 0.3745 |
-| tmode | a2 | 0.6673 | 0.66 | 0.6635 | 0.6669 | 0.6606 | 0.6641 |
 
 ### The drawn core
 
@@ -279,18 +273,20 @@ CI runs `bash .ci/run`, which installs the Python packages, prints `signoff/pend
 
 ## Run time
 
-The CI run of 81d25b6 (`.ci/run` in a fresh clone, on 8 cores) took 14 minutes of wall
-time and 98 CPU-minutes for the whole script, measured with `/usr/bin/time`. The command
-benches print their own simulation time, and the rest is the sum over the other benches,
-their corners and mismatch samples, the planted faults, the drawn core's configuration and
-pytest.
+The CI run of 6466ccb (`.ci/run` in a fresh clone, on 8 cores) took 24 minutes of wall
+time and 128 CPU-minutes for the whole script, measured with `/usr/bin/time`. The machine
+ran the crossings (below) at the same time, so both figures are higher than on an idle
+machine: the CI run of 81d25b6 on an otherwise quiet machine took 14 minutes and 98
+CPU-minutes, with conv at 37.0 and wake at 37.3 CPU-minutes. The command benches print their
+own simulation time, and the rest is the sum over the other benches, their corners and
+mismatch samples, the planted faults, the drawn core's configuration and pytest.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| conv (woken and settled runs) | 6 | 37.0 |
-| wake (woken and reference runs) | 6 | 37.3 |
-| every other bench, the faults, the core's configuration and pytest | | 24 |
-| all | | 98 |
+| conv (woken and settled runs) | 6 | 47.5 |
+| wake (woken and reference runs) | 6 | 49.2 |
+| every other bench, the faults, the core's configuration and pytest | | 31 |
+| all | | 128 |
 
 That is within the 170 CPU-minutes and 30 minutes that CI must keep to on a 2-core machine.
 The co-simulated sequencer's XSPICE devices make ngspice cut its truncation-error tolerance
