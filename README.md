@@ -273,20 +273,19 @@ CI runs `bash .ci/run`, which installs the Python packages, prints `signoff/pend
 
 ## Run time
 
-The CI run of 6466ccb (`.ci/run` in a fresh clone, on 8 cores) took 24 minutes of wall
-time and 128 CPU-minutes for the whole script, measured with `/usr/bin/time`. The machine
-ran the crossings (below) at the same time, so both figures are higher than on an idle
-machine: the CI run of 81d25b6 on an otherwise quiet machine took 14 minutes and 98
-CPU-minutes, with conv at 37.0 and wake at 37.3 CPU-minutes. The command benches print their
-own simulation time, and the rest is the sum over the other benches, their corners and
-mismatch samples, the planted faults, the drawn core's configuration and pytest.
+The CI run of 6658f1b (`.ci/run` in a fresh clone, on 8 cores of an otherwise quiet
+machine) took 12.5 minutes of wall time and 86 CPU-minutes for the whole script, measured
+with `/usr/bin/time`, and gave exactly the figures of the run of 6466ccb in the results
+table. The command benches print their own simulation time, and the rest is the sum over the
+other benches, their corners and mismatch samples, the planted faults, the drawn core's
+configuration and pytest.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| conv (woken and settled runs) | 6 | 47.5 |
-| wake (woken and reference runs) | 6 | 49.2 |
-| every other bench, the faults, the core's configuration and pytest | | 31 |
-| all | | 128 |
+| conv (woken and settled runs) | 6 | 31.6 |
+| wake (woken and reference runs) | 6 | 32.2 |
+| every other bench, the faults, the core's configuration and pytest | | 22 |
+| all | | 86 |
 
 That is within the 170 CPU-minutes and 30 minutes that CI must keep to on a 2-core machine.
 The co-simulated sequencer's XSPICE devices make ngspice cut its truncation-error tolerance
