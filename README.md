@@ -245,7 +245,7 @@ failing item stands in `signoff/pending`, which is where the project stands now.
 | Command | What it does |
 |---|---|
 | `make` | netlists every xschem cell into `build/xschem`, compiles the sequencer for co-simulation and synthesises its gate-level view into `build/seq` |
-| `make demo` | runs the conversion-gain testbench at the typical corner and plots the IF samples and their spectrum into `doc/conv_tt.png`, reporting the elapsed minutes while it runs and printing the gain whether or not a row is met; in a fresh clone of 53720c5 it took 6 min 22 s, the build included, on 8 cores shared with other runs |
+| `make demo` | runs the conversion-gain testbench at the typical corner and plots the IF samples and their spectrum into `doc/conv_tt.png`, reporting the elapsed minutes while it runs and printing the gain whether or not a row is met; in a fresh clone of a449162 it took 6 min 48 s, the build included, on 8 cores, and printed a gain of 13.381 dB |
 | `make check` | runs the measurement tests (pytest), then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the core in batch Magic into `build/layout/core.gds`, extracts it and merges its transistor fingers into `build/extracted/core_merged.spice` |
 | `make crossings` | runs each block's shortest bench at the six crossings of process, supply, temperature and passives into `build/crossings/table.csv` (outside CI) |
