@@ -166,7 +166,7 @@ failing case, its severity, the fix and the row or run that covers it. Open case
    * - The followers settle 0.5 pF to 0.1 % in 4.2 ns against 3 ns.
      - minor
      - Open. The bench now starts the plates at vcm, as in the circuit (4.07, 4.11 and
-       2.16 ns). An NMOS follower after each PMOS follower gave 1.59 ns at tt and 4.23 ns at
+       2.16 ns in the CI run of 6466ccb). An NMOS follower after each PMOS follower gave 1.59 ns at tt and 4.23 ns at
        ss_cold but broke tmode's fit at ff, 85 C, 1.62 V, so it was not kept.
      - ``sfbuf`` (``sfbuf_settle``).
    * - The loop bench printed a floor of 76.3 degrees wherever a step showed no ringing.

@@ -309,8 +309,8 @@ crossings). core_reset and tmode at tt read as before (settle 0.063 %, a1 0.3734
 Gain drop from B's output headroom
 ----------------------------------
 At -20 dBm the gm nodes swing about 0.16 V at 2.4 GHz, because the voltage that the charge
-builds on X returns to them through the LO switches. In settled runs at -40 and -20 dBm at
-tt, B's output current lost 0.84 dB between the two levels, the core 0.19 dB and stage A
+builds on X returns to them through the LO switches. In hand runs of conv's settled deck at
+-40 and -20 dBm at tt on the circuit of 4f4699f, with the gm nodes' current probed, B's output current lost 0.84 dB between the two levels, the core 0.19 dB and stage A
 0.12 dB. B alone with its outputs held at a fixed voltage lost only 0.45 dB, so most of the
 loss came from the output swing. B's NMOS cascode (L 0.25 um, W 16 um) needed a V_Dsat of
 about 0.4 V and had 0.41 V, so the gm node could not swing down at all. The common mode of X,
@@ -319,8 +319,9 @@ every period when both S switches are open, because the S switches' NMOS injects
 than their PMOS and every capacitor of the core is differential. Holding that common mode
 with a diagnostic element cut the drop by a further 0.12 dB. The NMOS cascode and its replica
 in cmgen now have L 0.15 um at the same width, and the cascode bias diode follows them: the
-drop reads 0.967 dB and the gain 13.50 dB at tt (``signoff sim`` of conv), with gm_cp
-92.3 fF. A cascode of 28 um at L 0.15 um gave 0.92 dB but 99.0 fF on each gm node at tt,
+drop reads 0.967 dB and the gain 13.50 dB at tt (``signoff sim`` of conv on fc7b6aa), with
+gm_cp 92.3 fF. With the S dummies of the next notes as well, the drop reads 0.922, 0.315 and
+0.634 dB at tt, ss_cold and ff_hot in the CI run of 6466ccb. A cascode of 28 um at L 0.15 um gave 0.92 dB but 99.0 fF on each gm node at tt,
 which would exceed 100 fF at ff_hot (96.3 fF there before), and a PMOS cascode of twice the
 width moved the drop by 0.01 dB only.
 
@@ -376,8 +377,8 @@ Note that Magic extracts a transistor whose source and drain share a node with t
 whole diffusion area on its source, so the extracted X and C_R plates carry 45 to 100 um²
 of junction twice. A scratch run with the areas corrected moved tmode a1 by 0.0008.
 
-The figures below come from ``signoff sim`` runs before and after the change and from the
-drawn core's configuration. The steps are core_reset's ``x_cm_step_mv`` and
+The figures below come from ``signoff sim`` runs on df5991b (before) and fc3c705 (after),
+and from the drawn core's configuration on each. The steps are core_reset's ``x_cm_step_mv`` and
 ``plate_cm_step_mv``.
 
 ==================================  ===================  ================  ================

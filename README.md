@@ -118,8 +118,9 @@ current 0.0001, 0.0017 and 0.0002 % from it, at tt, ss_cold and ff_hot, against 
 
 `make crossings` runs each block's shortest bench at the six crossings of the ranges, and
 `scripts/results_table.py --crossings` prints the table. Every block that changed since the
-first crossings ran again on the final circuit of d035c68 (`scripts/crossings.py --benches
-...`, folders `build/signoff/<crossing>.sim.<bench>`). A row missed at a crossing that is not
+first crossings ran again on the final circuit of d035c68 (`scripts/crossings.py --benches`
+with gm_node, core_reset, overlap, sfbuf, pdown, tmode and conv, then with tiso, s11, loop
+and startup; folders `build/signoff/<crossing>.sim.<bench>`). A row missed at a crossing that is not
 missed at a corner is listed in `signoff/pending` (item crossing_misses).
 
 | Bench | Row | ss, -40 C, 1.98 V | ff, 85 C, 1.62 V | ss, 85 C, 1.62 V | ff, -40 C, 1.98 V | ff, 85 C, 1.98 V, R and C high | ss, -40 C, 1.62 V, R and C low |
