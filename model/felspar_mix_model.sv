@@ -7,6 +7,7 @@ module felspar_mix_model #(
     parameter real A_SAT = 0.3,
     parameter real C_P = 92.0e-15,
     parameter real R_OUT = 6.0e3,
+    parameter real R_SW = 300.0,
 
     // sampling core, differential capacitances with their wiring
     parameter real C_X = 6.2e-12,
@@ -38,6 +39,10 @@ module felspar_mix_model #(
 );
 
     localparam real PI = 3.141592653589793;
+    localparam real F_LO = 2.4e9;
+
+    // Share of the gm current that reaches X through the LO switch, against r_out and C_P
+    localparam real SHARE = 1.0 / $sqrt((1.0 + R_SW / R_OUT) ** 2 + (2.0 * PI * F_LO * C_P * R_SW) ** 2);
 
     // Capacitor nodes; the gm pair hangs C_P/2 on X
     localparam int X = 0, R1 = 1, R2 = 2, B = 3, NODES = 4;
@@ -48,6 +53,8 @@ module felspar_mix_model #(
     logic grounded [NODES];
     real last_time;
     logic tg_plus_was;
+    logic gm_on_was;
+    logic tsw_was;
 
     // The LO driver holds TG+ on while en is low or lo_hold is high
     logic tg_plus;
@@ -55,9 +62,9 @@ module felspar_mix_model #(
     assign tg_plus = !en || lo_hold || lo;
     assign gm_on = en && !gm_off;
 
-    // Transconductance, compressed as a soft limiter
+    // Transconductance into X, compressed as a soft limiter
     function automatic real gm_at(input real amplitude);
-        return GM / $sqrt(1.0 + (amplitude / A_SAT) ** 2);
+        return SHARE * GM / $sqrt(1.0 + (amplitude / A_SAT) ** 2);
     endfunction
 
     // Integral of the RF pin voltage A sin(2 pi f t) from t0 to t1, in V s
@@ -120,6 +127,7 @@ module felspar_mix_model #(
     endfunction
 
     // Integrate the gm and test currents into X's group up to now, with r_out across X
+    // Every state used here is the one that held since the last event.
     task automatic advance(input real now);
         real span, capacitance, charge, decay, sign;
         int root;
@@ -127,9 +135,9 @@ module felspar_mix_model #(
         root = group[X];
         capacitance = group_capacitance(root);
         sign = tg_plus_was ? 1.0 : -1.0;
-        charge = tsw ? test_current * span : 0.0;
+        charge = tsw_was ? test_current * span : 0.0;
         decay = 1.0;
-        if (gm_on) begin
+        if (gm_on_was) begin
             charge += sign * gm_at(rf_amplitude) * rf_integral(last_time, now);
             decay = $exp(-span / (2.0 * R_OUT * capacitance));
         end
@@ -154,6 +162,8 @@ module felspar_mix_model #(
         for (int node = 0; node < NODES; node++) volts[node] = 0.0;
         last_time = 0.0;
         tg_plus_was = 1'b1;
+        gm_on_was = 1'b0;
+        tsw_was = 1'b0;
         x = 0.0;
         buffer = 0.0;
         if_out = 0.0;
@@ -167,6 +177,8 @@ module felspar_mix_model #(
             commutate();
             tg_plus_was = tg_plus;
         end
+        gm_on_was = gm_on;
+        tsw_was = tsw;
         find_groups();
         share();
         x = volts[X];

@@ -6,6 +6,7 @@ module model_run #(
     parameter real A_SAT = 0.3,
     parameter real C_P = 92.0e-15,
     parameter real R_OUT = 6.0e3,
+    parameter real R_SW = 300.0,
     parameter real C_X = 6.2e-12,
     parameter real C_R1 = 10.0e-12,
     parameter real C_R2 = 10.0e-12,
@@ -40,7 +41,7 @@ module model_run #(
     );
 
     felspar_mix_model #(
-        .GM(GM), .A_SAT(A_SAT), .C_P(C_P), .R_OUT(R_OUT),
+        .GM(GM), .A_SAT(A_SAT), .C_P(C_P), .R_OUT(R_OUT), .R_SW(R_SW),
         .C_X(C_X), .C_R1(C_R1), .C_R2(C_R2), .C_B(C_B), .G_SF(G_SF)
     ) model (
         .en, .lo, .lo_hold, .gm_off,
