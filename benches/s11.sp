@@ -28,12 +28,17 @@ xpads tip tin idle_pads
 
 .control
 set num_threads=1
-ac lin 21 2.3e9 2.5e9
+ac lin 81 2.0e9 2.8e9
 
 * reflection at the source plane, matched 100 ohm reference
 let gamma = 2 * (v(plane_p) - v(plane_n)) - 1
 let s11_sweep = db(gamma)
-let s11_db = vecmax(s11_sweep)
+
+* take the worst in band, points 30 to 50 of the 10 MHz steps
+let s11_db = vecmax(s11_sweep[30,50])
 echo "s11_db = $&s11_db"
+
+* write the sweep for the plot
+wrdata s11.dat s11_sweep
 .endc
 .end
