@@ -48,6 +48,7 @@ let vcm = (v(ifp) + v(ifn)) / 2
 let igm = -i(vgm)
 {measures}
 wrdata phases.dat v(xdut.s1) v(xdut.s2)
+{traces}
 .endc
 .end
 """
@@ -68,9 +69,9 @@ def averages(names_windows):
     return "\n".join(lines)
 
 
-def write_deck(folder, name, title, enable, stop, windows):
+def write_deck(folder, name, title, enable, stop, windows, traces=""):
     return runs.write_deck(folder, name, DECK.format(title=title, enable=enable, stop=f"{stop:.6g}",
-                                                     measures=averages(windows)))
+                                                     measures=averages(windows), traces=traces))
 
 
 def values(run, log, windows):
@@ -118,7 +119,8 @@ def main(mode):
     if mode == "wake":
         # cold run from power-down and a settled run from the enabled operating point
         cold_windows = [("woken", 1.0e-6)]
-        cold = write_deck(folder, "cold", "wake from power-down", COLD, 1.0e-6 + WINDOW, cold_windows)
+        cold = write_deck(folder, "cold", "wake from power-down", COLD, 1.0e-6 + WINDOW, cold_windows,
+                          traces="wrdata wake.dat vcm igm")
         settled = write_deck(folder, "settled", "enabled from its operating point", SETTLED, 1.5e-6 + WINDOW,
                              settled_windows)
         logs = runs.run_all([cold, settled], "wake")
