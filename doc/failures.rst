@@ -417,3 +417,35 @@ of 6466ccb):
 * The planted cascode slip in test mode is not caught.
 * At the crossings of the ranges, some rows met at the corners miss once (item
   crossing_misses).
+
+Model's capacitances read low through the LO switch
+---------------------------------------------------
+The model bench first measured the core's differential capacitances at 10 MHz and gave C_R1
+8.17 pF, where a1 from tmode implies about 10.4 pF. The capacitances are reached from the gm
+pins through the LO switch, whose 195 ohm with the 17 pF of X and C_R puts a pole near
+20 MHz, so the imaginary part of the admittance reads low. The bench now measures the
+capacitances at 100 kHz (C_R1 10.87 pF, a1 of the model 0.377 against 0.3795 from tmode at
+tt) and takes the switch resistance from the real part at 10 MHz.
+
+Model read the IF output one readout late
+-----------------------------------------
+In the first model run every held sample appeared twice. The run harness printed the held
+output on the falling edge of smp in the same time step in which the model updated it, so
+it printed the value of the readout before. The harness now reads the output 1 ns after smp
+falls, as the transistor benches read the next stage's sampler.
+
+Model credited the test current before the test switches closed
+---------------------------------------------------------------
+The sequencer's bench found that X after the test period held twice I_t T/(C_X + C_P/2 +
+C_R1). Between two events the model integrated with the new state of the test switches and
+of the transconductor, so the quiet time before the switches closed was credited with test
+current. The model now integrates with the states that held since the last event.
+
+Capacitor fault broke the core's routing
+----------------------------------------
+The first version of the planted fault that takes one unit from each C_R turned the units
+into inner dummies on the buffer plate, in a row whose channel carries no buffer track, and
+LVS refused the layout. The second removed a schematic unit of the other orientation from
+the one drawn, and LVS refused the MIM areas. The fault now shorts the unit to its own top
+plate and removes a schematic unit of the same orientation, so LVS matches and a1 reads
+0.405 at tt (``signoff sim signoff/felspar_mix.toml tmode --corner tt`` in a patched copy).

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model
-from .measure import MeasurementError, iir_coefficients
+from .measure import MeasurementError, iir_coefficients, read_wrdata
 from .shape import response
 
 EMF_AT_MINUS_40_DBM = 8.944e-3
@@ -205,12 +205,52 @@ def plot_mismatch(rows, output, title):
     print(f"records: wrote {output}")
 
 
+def band_gain(freq, gm, parameters, gain_at_lo):
+    """Conversion gain across the band, scaled from the model's gain at 2.4 GHz with the LO tuned along.
+
+    The gain follows the transconductance, its share into X and T = 24 / f_LO; the leak and the
+    filter, which change little across 4 % of frequency, are held at their 2.4 GHz values.
+    """
+    freq, gm = np.asarray(freq, float), np.asarray(gm, float)
+    if freq.size < 2 or np.any(gm <= 0):
+        raise MeasurementError("the transconductance sweep is empty or not positive")
+    share = 1 / np.abs(1 + parameters.R_SW / parameters.R_OUT + 2j * np.pi * freq * parameters.C_P * parameters.R_SW)
+    at_lo = np.interp(model.LO, freq, gm * share)
+    return gain_at_lo + 20 * np.log10(gm * share / at_lo) - 20 * np.log10(freq / model.LO)
+
+
+def plot_band(freq, gain, s11_freq, s11, output, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (gain_axis, s11_axis) = plt.subplots(1, 2, figsize=(8, 3), dpi=80)
+    gain_axis.plot(freq / 1e9, gain, "-")
+    gain_axis.axhline(8, color="grey", linewidth=0.8, label="specification, 8 dB")
+    gain_axis.set_xlabel("RF, LO tuned along (GHz)")
+    gain_axis.set_ylabel("conversion gain, estimate (dB)")
+    gain_axis.legend(fontsize=8)
+    s11_axis.plot(s11_freq / 1e9, s11, "-")
+    s11_axis.axhline(-8, color="grey", linewidth=0.8, label="specification, -8 dB")
+    s11_axis.axvspan(2.3, 2.5, color="green", alpha=0.1)
+    s11_axis.set_xlabel("RF (GHz)")
+    s11_axis.set_ylabel("S11 (dB)")
+    s11_axis.legend(fontsize=8)
+    for axis in (gain_axis, s11_axis):
+        axis.grid(True, alpha=0.3)
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"records: wrote {output}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m felspar.records")
-    parser.add_argument("record", choices=["if_response", "compression", "mismatch"])
+    parser.add_argument("record", choices=["if_response", "compression", "mismatch", "band"])
     parser.add_argument("parameters", help="parameters.txt written by the model bench")
     parser.add_argument("--log", help="command.log of the model bench's run, for its transistor points and input network")
     parser.add_argument("--conv", help="command.log of a conv run at the same corner, for its drop")
+    parser.add_argument("--s11", help="folder of an s11 run at the same corner, holding s11.dat")
     parser.add_argument("--name", required=True, help="the run's name for the table and plot")
     parser.add_argument("--out", default="doc", help="folder for the table and the PNG")
     parser.add_argument("--points", type=int, default=41)
@@ -249,6 +289,16 @@ def main(argv=None):
                      for level, a, g in zip(levels, amplitudes, gains)], source)
         plot_compression(levels, gains, transistor, out / "model_compression.png",
                          f"Gain drop at 1.5625 MHz IF, model with the held-output G_m ({arguments.name})")
+    elif arguments.record == "band":
+        if not (arguments.log and arguments.s11):
+            raise MeasurementError("band needs --log of the model bench and --s11 of an s11 run")
+        freq, gm = read_wrdata(Path(arguments.parameters).parent / "gm_small/gm_ac.dat", ["gm"])["gm"]
+        gain = band_gain(freq, gm, parameters, figure(figures, "model_gain_db", arguments.log))
+        s11_freq, s11 = read_wrdata(Path(arguments.s11) / "s11.dat", ["s11"])["s11"]
+        write_table(out / "model_band.csv", ["rf_ghz", "gm_ms", "gain_db"],
+                    [(f"{f / 1e9:.3f}", f"{g:.4f}", f"{value:.3f}") for f, g, value in zip(freq, gm, gain)], source)
+        plot_band(freq, gain, s11_freq, s11, out / "model_band.png",
+                  f"Gain across the band, model estimate, and S11, schematic ({arguments.name})")
     else:
         rows = []
         for capacitor, error, case in mismatch_cases(parameters, [-4, -2, 0, 2, 4]):

@@ -5,7 +5,7 @@ RECORD_RUN := $(RECORDS)/model/spec/model/tt
 CONV_RUN := $(RECORDS)/conv/spec/conv/tt
 RECORD_NAME = signoff sim of model at tt on $(shell git rev-parse --short HEAD)
 
-.PHONY: model model-parameters if-response compression a-mismatch records
+.PHONY: model model-parameters if-response compression a-mismatch band records
 all: model
 model: build/model/model_run.vvp
 
@@ -15,11 +15,19 @@ build/model/model_run.vvp: rtl/phase_seq.sv model/felspar_mix_model.sv model/mod
 	iverilog -g2012 -s model_run -o $@ $^
 
 # the model bench at tt: parameters from block simulations and the transistors' small-signal window
+# signoff sim exits 1 when a row is missed, so each run is judged by the figures it leaves.
 $(RECORD_RUN)/parameters.txt: model/felspar_mix_model.sv benches/model.py all
-	signoff sim signoff/felspar_mix.toml model --corner tt --out $(RECORDS)/model
+	-signoff sim signoff/felspar_mix.toml model --corner tt --out $(RECORDS)/model
+	@grep -q '^gain_err_db = ' $(RECORD_RUN)/command.log && test -s $@
+
+S11_RUN := $(RECORDS)/s11/spec/s11/tt
+$(S11_RUN)/s11.dat: all
+	-signoff sim signoff/felspar_mix.toml s11 --corner tt --out $(RECORDS)/s11
+	@test -s $@
 
 $(CONV_RUN)/command.log: all
-	signoff sim signoff/felspar_mix.toml conv --corner tt --out $(RECORDS)/conv
+	-signoff sim signoff/felspar_mix.toml conv --corner tt --out $(RECORDS)/conv
+	@grep -q '^drop_db = ' $@
 
 # the parameters that make demo starts from
 model-parameters: $(RECORD_RUN)/parameters.txt
@@ -35,4 +43,8 @@ compression: $(RECORD_RUN)/parameters.txt $(CONV_RUN)/command.log
 a-mismatch: $(RECORD_RUN)/parameters.txt
 	python3 -m felspar.records mismatch $< --name "$(RECORD_NAME)"
 
-records: if-response compression a-mismatch
+band: $(RECORD_RUN)/parameters.txt $(S11_RUN)/s11.dat
+	python3 -m felspar.records band $< --log $(RECORD_RUN)/command.log --s11 $(S11_RUN) \
+		--name "$(RECORD_NAME), s11 at tt"
+
+records: if-response compression a-mismatch band

@@ -9,6 +9,7 @@ printed by this script and pasted in, with the run named beside them.
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -23,6 +24,30 @@ def rows_of(config):
     for include in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
         rows += rows_of(Path(include))
     return rows + data.get("spec", [])
+
+
+def benches_of(config):
+    """Every [[bench]] of a configuration by name."""
+    return {bench["name"]: bench for bench in tomllib.loads(config.read_text()).get("bench", [])}
+
+
+def source(row, benches):
+    """Where a row's figure comes from: the model, Icarus, the flow, or transistors with or without the drawn core."""
+    bench = benches.get(row["figure"].split(".")[0], {})
+    if bench.get("name") == "model":
+        return "model" if row["figure"] == "model.atten_db" else "model against transistors, extracted core"
+    if bench.get("name") == "seq":
+        return "RTL and gate level in Icarus"
+    if bench.get("name") == "flow":
+        return "routed by the OpenROAD flow"
+    if "core" in bench.get("cell", []):
+        return "transistors, extracted core"
+    deck = bench.get("deck")
+    if deck:
+        text = re.sub(r"\n\+", " ", Path(deck).read_text())
+        if re.search(r"^x\S+ .* (core|felspar_mix|felspar_mix_rails)\s*$", text, re.M | re.I):
+            return "transistors, extracted core"
+    return "schematic"
 
 
 def limit(row):
@@ -58,6 +83,7 @@ def main():
     parser.add_argument("config", type=Path, nargs="?")
     parser.add_argument("values", type=Path, nargs="?")
     parser.add_argument("--crossings", type=Path, help="table.csv of scripts/crossings.py")
+    parser.add_argument("--rst", action="store_true", help="a reStructuredText table with each figure's source")
     options = parser.parse_args()
     if options.crossings:
         try:
@@ -75,8 +101,14 @@ def main():
     if not found or "row" not in found[0]:
         sys.exit(f"results_table: {options.values} holds no rows")
 
-    print("| Row | Figure | Limit | " + " | ".join(CORNERS) + " |")
-    print("|---|---|---|" + "---|" * len(CORNERS))
+    benches = benches_of(options.config)
+    if options.rst:
+        print(".. csv-table::")
+        print("   :header: Row, Limit, " + ", ".join(CORNERS) + ", Source")
+        print()
+    else:
+        print("| Row | Figure | Limit | " + " | ".join(CORNERS) + " |")
+        print("|---|---|---|" + "---|" * len(CORNERS))
     for row in rows:
         cells = []
         for corner in CORNERS:
@@ -89,7 +121,11 @@ def main():
                 cells.append(f"{min(samples):.4g} to {max(samples):.4g} ({len(samples)} samples)")
             else:
                 cells.append("–")
-        print(f"| {row['name']} | {row['figure']} | {limit(row)} | " + " | ".join(cells) + " |")
+        if options.rst:
+            quoted = [f'"{cell}"' for cell in [row["name"], limit(row), *cells, source(row, benches)]]
+            print("   " + ", ".join(quoted))
+        else:
+            print(f"| {row['name']} | {row['figure']} | {limit(row)} | " + " | ".join(cells) + " |")
 
 
 if __name__ == "__main__":

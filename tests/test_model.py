@@ -103,3 +103,14 @@ def test_test_mode_follows_a_smaller_buffer_capacitor(tmp_path):
     first, second = records.test_mode_poles(smaller, tmp_path, "smaller")
     assert first == pytest.approx(6 / 16, abs=1e-3)
     assert second == pytest.approx(15 / 25, abs=1e-3)
+
+
+def test_band_gain_is_the_model_gain_at_the_lo_and_follows_g_m():
+    freq = np.array([2.3e9, 2.4e9, 2.5e9])
+    flat = records.band_gain(freq, np.array([10.0, 10.0, 10.0]), IDEAL, 12.0)
+    assert flat[1] == pytest.approx(12.0)
+    assert flat[0] - flat[2] == pytest.approx(20 * np.log10(2.5 / 2.3), abs=1e-6)
+    rising = records.band_gain(freq, np.array([5.0, 10.0, 20.0]), IDEAL, 12.0)
+    assert rising[2] - flat[2] == pytest.approx(20 * np.log10(2), abs=1e-6)
+    with pytest.raises(MeasurementError):
+        records.band_gain(freq, np.array([10.0, 0.0, 10.0]), IDEAL, 12.0)

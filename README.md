@@ -8,7 +8,9 @@ IIR stages (a1 = C_H/(C_H + C_R) = 0.375, a2 = C_B/(C_B + C_R) = 0.667). Source 
 carry the voltage on the buffer capacitor to the IF pins, where the next stage samples it at
 50 MHz into 0.5 pF. The block wakes from power-down into specification within 1 us. The
 sampling core is drawn (`layout/core.tcl`, below), and the whole circuit simulates its
-extraction.
+extraction. A real-number SystemVerilog model (`model/felspar_mix_model.sv`) runs the
+sequencer's own RTL, takes its parameters from block simulations and carries the IF sweep.
+The [datasheet](doc/datasheet.rst) is the user guide, with the main curves.
 
 ```
  rfp ─[A: LVT inverter + R_F]─ C_c ─[B: cascoded LVT inverter, R_B self-bias]─ gmp ─┐
@@ -238,7 +240,8 @@ and a2 hold at every corner with a tester clock of 100 kHz. Slower clocks were n
 ## Building and testing
 
 You need the SKY130 PDK under `$PDK_ROOT`, ngspice with XSPICE and d_cosim, xschem, Icarus
-Verilog, Yosys with `read_slang`, Magic, Python 3 with numpy and pytest, and the sign-off command
+Verilog, Yosys with `read_slang`, Magic, OpenROAD with its flow scripts under `$FLOW_HOME`,
+Python 3 with numpy, matplotlib and pytest, and the sign-off command
 `signoff`, which this project needs and does not contain. The last line that `signoff run`
 prints is its verdict. Only `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every
 failing item stands in `signoff/pending`, which is where the project stands now.
@@ -246,7 +249,10 @@ failing item stands in `signoff/pending`, which is where the project stands now.
 | Command | What it does |
 |---|---|
 | `make` | netlists every xschem cell into `build/xschem`, compiles the sequencer for co-simulation and synthesises its gate-level view into `build/seq` |
-| `make demo` | runs the conversion-gain testbench at the typical corner and plots the IF samples and their spectrum into `doc/conv_tt.png`, reporting the elapsed minutes while it runs and printing the gain whether or not a row is met; in a fresh clone of a449162 it took 6 min 48 s, the build included, on 8 cores, and printed a gain of 13.381 dB |
+| `make demo` | first runs the real-number model at tt from `model/parameters_tt.txt` and plots its IF response into `build/demo/model_if_response.png` within seconds, then runs the conversion-gain testbench on transistors at the typical corner and plots the IF samples and their spectrum into `doc/conv_tt.png`, reporting the elapsed minutes while it runs and printing the gain whether or not a row is met DEMO_TIME |
+| `make records` | runs the model bench, conv and s11 at tt into `build/records`, then the records that the model carries into `doc/`: `make if-response` (100 kHz to 150 MHz), `make compression` (gain against input level up to -10 dBm), `make a-mismatch` (a1 and a2 against capacitor errors) and `make band` (gain and S11 across the band), each a CSV table and a PNG (outside CI) |
+| `make model-parameters` | writes the model bench's parameters at tt into `model/parameters_tt.txt`, which `make demo` starts from |
+| `make seq-bench` | runs the sequencer's self-checking bench and its reset test in Icarus into `build/tb` |
 | `make check` | runs the measurement tests (pytest), then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the core in batch Magic into `build/layout/core.gds`, extracts it and merges its transistor fingers into `build/extracted/core_merged.spice` |
 | `make crossings` | runs each block's shortest bench at the six crossings of process, supply, temperature and passives into `build/crossings/table.csv` (outside CI) |
@@ -264,11 +270,14 @@ CI runs `bash .ci/run`, which installs the Python packages, prints `signoff/pend
 | `xschem/` | leaf cells (gm, cmgen, core, lodrv, clkin, phdrv, sfbuf) and their symbols, which `make symbols` generates |
 | `spice/` | the top level `felspar_mix` and the co-simulation view of the sequencer |
 | `rtl/` | the phase sequencer in SystemVerilog and its co-simulation wrapper |
-| `benches/` | ngspice testbenches, one per figure group, and the command benches (conv, wake, loop) that run several simulations |
-| `felspar/` | measurement code: coherent-tone gain, held IF samples, running filter poles, a1 and a2 recovery, loop gain, and the runs of the command benches |
+| `benches/` | ngspice testbenches, one per figure group, and the command benches (conv, wake, loop, model) that run several simulations |
+| `felspar/` | measurement code: coherent-tone gain, held IF samples, running filter poles, a1 and a2 recovery, loop gain, the model's parameters and runs, the records and curves, and the runs of the command benches |
 | `layout/` | the Magic Tcl script that draws the sampling core |
 | `scripts/` | the gate-level Verilog to SPICE converter, the finger merger, the crossings run, the layout plot and the demo |
-| `mk/` | the sequencer's, the layout's, the warm run's and the curves' build rules, included by the Makefile |
+| `mk/` | the sequencer's, the layout's, the model's, the flow's, the sequencer bench's, the warm run's and the curves' build rules, included by the Makefile |
+| `model/` | the real-number model, its run harness around the sequencer, and its parameters at tt (generated by `make model-parameters`) |
+| `tb/` | the sequencer's self-checking bench and reset test, and the command that runs them |
+| `flow/` | the sequencer's configuration, constraints and script for the stock OpenROAD flow |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the converter, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | design review record, design failures, plots |
