@@ -251,6 +251,7 @@ failing item stands in `signoff/pending`, which is where the project stands now.
 | `make layout` | draws the core in batch Magic into `build/layout/core.gds`, extracts it and merges its transistor fingers into `build/extracted/core_merged.spice` |
 | `make crossings` | runs each block's shortest bench at the six crossings of process, supply, temperature and passives into `build/crossings/table.csv` (outside CI) |
 | `make warm` | runs the warm re-enable at every corner (outside CI) |
+| `make flow` | takes the sequencer through the stock OpenROAD flow for sky130hd into `build/flow` and prints its worst setup and hold slack over the slow and fast corners and its routing and DRC violations; the `flow` bench runs the same script in CI |
 | `make symbols` | redraws the xschem symbols from the schematics' pins |
 
 CI runs `bash .ci/run`, which installs the Python packages, prints `signoff/pending` and calls
@@ -266,8 +267,9 @@ CI runs `bash .ci/run`, which installs the Python packages, prints `signoff/pend
 | `benches/` | ngspice testbenches, one per figure group, and the command benches (conv, wake, loop) that run several simulations |
 | `felspar/` | measurement code: coherent-tone gain, held IF samples, running filter poles, a1 and a2 recovery, loop gain, and the runs of the command benches |
 | `layout/` | the Magic Tcl script that draws the sampling core |
+| `flow/` | the sequencer's OpenROAD flow configuration, its constraints and the script that runs the flow and reads its final reports |
 | `scripts/` | the gate-level Verilog to SPICE converter, the finger merger, the crossings run, the layout plot and the demo |
-| `mk/` | the sequencer's, the layout's and the warm run's build rules, included by the Makefile |
+| `mk/` | the sequencer's, the layout's, the warm run's and the flow's build rules, included by the Makefile |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the converter, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | design review record, design failures, plots |
