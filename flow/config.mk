@@ -26,15 +26,14 @@ export PLACE_DENSITY = 0.5
 # Timing repair
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.05
-export TNS_END_PERCENT = 100
 
 # Clock tree
 # ck and ckd also enter the phase decode as data. Naming the two roots keeps
 # the tree builder from treating the decode's inner nets as clock nets.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets {ck ckd}
 
-# Repair after the clock tree in our own step, with the SDC read again.
-# The flow unsets SDC_FILE after synthesis, so the path travels as SEQ_SDC_FILE.
+# Repair after the tree in post_cts.tcl, with the SDC read again. The flow
+# unsets SDC_FILE after synthesis, so its path is passed as SEQ_SDC_FILE.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(SEQ_FLOW_DIR)/post_cts.tcl
 export SEQ_SDC_FILE = $(SEQ_FLOW_DIR)/constraint.sdc
