@@ -135,7 +135,116 @@ curve below), because the two capacitors alternate from period to period.
 Results
 -------
 
-FIGURES_PLACEHOLDER
+The table gives every row of the specification and of the design's own targets at the three
+corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and
+ff_hot (ff, 1.98 V, 85 C, low R and C). Every figure comes from ``signoff run
+signoff/felspar_mix.toml`` in the CI run of ae963c4, and the last column says where it comes
+from: the transistors with the drawn core extracted and every other block from its
+schematic, the schematic alone, the real-number model, Icarus or the OpenROAD flow. Mismatch
+rows give the range of ten fixed-seed samples. nf_dsb and atten_25m are stretch rows of the
+specification. The drawn core's own configuration adds core_a1 (0.3816, 0.3809, 0.3832) and
+core_a2 (0.6579, 0.6585, 0.6558) at tt, ss_cold and ff_hot on the extracted core alone, in
+the same CI run.
+
+.. csv-table::
+   :header: Row, Limit, tt, ss_cold, ff_hot, Source
+
+   "function_tt", "≥ 8 dB", "13.38", "–", "–", "transistors, extracted core"
+   "conv_gain", "≥ 8 dB", "13.38", "9.283", "13.8", "transistors, extracted core"
+   "s11", "≤ -8 dB", "-13.11", "-10.41", "-15.64", "transistors, extracted core"
+   "gain_drop", "≤ 1 dB", "0.922", "0.315", "0.634", "transistors, extracted core"
+   "vcm_settle", "≤ 10 mV", "0.673", "5.394", "0.2425", "transistors, extracted core"
+   "igm_settle", "≤ 2 %", "0.0001929", "0.001258", "0.0001462", "transistors, extracted core"
+   "supply_current", "≤ 12 mA", "8.833", "–", "–", "transistors, extracted core"
+   "pd_current", "≤ 5 uA", "0.0162", "0.008597", "1.681", "transistors, extracted core"
+   "a1", "≥ 0.35625 ≤ 0.39375", "0.3795", "0.3803", "0.381", "transistors, extracted core"
+   "a2", "≥ 0.63365 ≤ 0.70035", "0.6582", "0.6586", "0.6561", "transistors, extracted core"
+   "a1_mismatch", "≥ 0.35625 ≤ 0.39375", "0.3784 to 0.3823 (10 samples)", "–", "–", "transistors, extracted core"
+   "a2_mismatch", "≥ 0.63365 ≤ 0.70035", "0.6563 to 0.6589 (10 samples)", "–", "–", "transistors, extracted core"
+   "model_agreement", "≤ 1 dB", "0.539", "–", "–", "model against transistors, extracted core"
+   "match_stability", "≥ 45 deg", "87.97", "90.78", "91.83", "transistors, extracted core"
+   "bias_loop_stability", "≥ 45 deg", "77.73", "69.2", "91.3", "transistors, extracted core"
+   "bias_startup", "≥ 0.98 ≤ 1.02", "1", "1", "1", "schematic"
+   "seq_bench", "≤ 0", "0", "–", "–", "RTL and gate level in Icarus"
+   "seq_setup_slack", "≥ 0 ns", "-2.3", "–", "–", "routed by the OpenROAD flow"
+   "seq_hold_slack", "≥ 0 ns", "0.31", "–", "–", "routed by the OpenROAD flow"
+   "seq_route_violations", "≤ 0", "0", "–", "–", "routed by the OpenROAD flow"
+   "nf_dsb", "≤ 8 dB", "10.07", "8.892", "11.72", "transistors, extracted core"
+   "atten_25m", "≥ 15 dB", "14.57", "–", "–", "model"
+   "running_a1", "≥ 0.3", "0.266", "0.2494", "0.2247", "transistors, extracted core"
+   "running_a2", "≥ 0.63365 ≤ 0.70035", "0.6595", "0.6925", "0.6589", "transistors, extracted core"
+   "test_isolation", "≥ 16 Mohm", "3.475e+04", "4.001e+04", "31.94", "transistors, extracted core"
+   "wake_vcm_final", "≤ 2.5 mV", "0.176", "0.156", "0.6957", "transistors, extracted core"
+   "wake_igm_final", "≤ 0.5 %", "3.857e-05", "7.401e-05", "0.0002249", "transistors, extracted core"
+   "seq_running", "≥ 1", "1", "1", "1", "transistors, extracted core"
+   "lodrv_supply", "≤ 2.6 mA", "1.883", "–", "–", "transistors, extracted core"
+   "phdrv_supply", "≤ 0.45 mA", "0.3193", "–", "–", "transistors, extracted core"
+   "gm_cp", "≤ 100 fF", "92.3", "93.59", "94.64", "transistors, extracted core"
+   "gm_rout", "≥ 5 kohm", "6.025", "19.44", "2.354", "transistors, extracted core"
+   "gm_leak", "≤ 0.4 mS", "0.526", "0.4749", "0.6666", "transistors, extracted core"
+   "gm_header_margin", "≥ 50 mV", "147.9", "-15.02", "120.9", "transistors, extracted core"
+   "gm_stack_current", "≤ 5 %", "9.294", "25.63", "8.471", "transistors, extracted core"
+   "gm_vcm", "≤ 5 mV", "0.003163", "0.00472", "0.002628", "transistors, extracted core"
+   "gm_vcm_mismatch", "≤ 5 mV", "0.8528 to 3.92 (10 samples)", "–", "–", "transistors, extracted core"
+   "gm_offset", "≤ 80 mV", "1.293 to 14.86 (10 samples)", "–", "–", "schematic"
+   "core_zreset", "≤ 0.1 %", "0.04447", "0.03886", "0.05659", "transistors, extracted core"
+   "core_settle", "≤ 0.1 %", "0.00318", "0.01442", "0.007253", "transistors, extracted core"
+   "clkin_delay_min", "≥ 0.3 ns", "0.7479", "1.183", "0.573", "schematic"
+   "clkin_delay_max", "≤ 1.5 ns", "0.7479", "1.183", "0.573", "schematic"
+   "lodrv_current", "≤ 2.6 mA", "1.886", "–", "–", "transistors, extracted core"
+   "lodrv_gap", "≤ 0 ps", "0", "0", "0", "transistors, extracted core"
+   "lodrv_swing", "≥ 90 %", "107.7", "109.4", "106.2", "transistors, extracted core"
+   "lodrv_hold", "≥ 1", "1", "1", "1", "transistors, extracted core"
+   "sfbuf_gain", "≥ 0.9", "0.939", "0.949", "0.927", "schematic"
+   "sfbuf_settle", "≤ 3 ns", "4.068", "4.107", "2.161", "schematic"
+   "sfbuf_headroom", "≥ 150 mV", "599.5", "246", "905.3", "schematic"
+   "phase_gap", "≥ 0 ns", "0.75", "1.37", "0.525", "transistors, extracted core"
+
+Outside CI, each block's shortest bench ran at six crossings of process, supply, temperature
+and passives (``make crossings``). The first table is from the circuit of d035c68, which is
+the circuit of this datasheet; lodrv and clkin, unchanged since, are from e4cfb08.
+
+.. csv-table::
+   :header: "Bench", "Row", "ss, -40 C, 1.98 V", "ff, 85 C, 1.62 V", "ss, 85 C, 1.62 V", "ff, -40 C, 1.98 V", "ff, 85 C, 1.98 V, R and C high", "ss, -40 C, 1.62 V, R and C low"
+
+   "gm_node", "gm_cp", "93.51", "94.06", "94.71", "90.2", "93.67", "92.52"
+   "gm_node", "gm_rout", "17.45", "2.533", "7.14", "4.461", "3.103", "16.06"
+   "gm_node", "gm_leak", "0.4775", "0.6489", "0.5246", "0.5451", "0.6108", "0.4752"
+   "gm_node", "gm_header_margin", "282.4", "-53.87", "-26.8", "398.9", "440.4", "-61.88"
+   "gm_node", "gm_stack_current", "9.037", "26.59", "20.97", "7.338", "3.955", "47.26"
+   "gm_node", "gm_vcm", "0.003547", "0.0005854", "0.005572", "0.002517", "0.004355", "0.004162"
+   "core_reset", "core_zreset", "0.0427", "0.04521", "0.06311", "0.05523", "0.04582", "0.04221"
+   "core_reset", "core_settle", "0.001549", "0.005486", "0.04333", "0.001853", "0.005666", "0.001323"
+   "overlap", "phase_gap", "0.69", "0.825", "1.18", "0.515", "0.525", "1.37"
+   "sfbuf", "sfbuf_gain", "0.9534", "0.9242", "0.9351", "0.9448", "0.9277", "0.9487"
+   "sfbuf", "sfbuf_settle", "4.074", "3.709", "4.167", "2.956", "3.311", "3.181"
+   "sfbuf", "sfbuf_headroom", "614.3", "536.4", "401.9", "783.3", "998.5", "194.5"
+   "pdown", "pd_current", "0.008832", "0.775", "0.02248", "0.01235", "1.68", "0.008592"
+   "tmode", "a1", "0.3783", "0.3813", "0.3792", "0.3766", "0.3798", "0.3808"
+   "tmode", "a2", "0.6593", "0.6561", "0.6586", "0.6588", "0.658", "0.657"
+   "conv", "function_tt", "13.71", "11.38", "7.572", "16.49", "9.021", "11.31"
+   "conv", "conv_gain", "13.71", "11.38", "7.572", "16.49", "9.021", "11.31"
+   "conv", "gain_drop", "1.356", "0.67", "0.212", "0.914", "0.758", "0.666"
+   "conv", "running_a1", "0.2852", "0.2388", "0.3013", "0.2401", "0.2525", "0.2285"
+   "conv", "running_a2", "0.6593", "0.6594", "0.6625", "0.6597", "0.6609", "0.6784"
+   "tiso", "test_isolation", "4e+04", "30.82", "92.39", "3.97e+04", "30.61", "4.001e+04"
+   "s11", "s11", "-11.04", "-15.78", "-10.25", "-14.87", "-11.41", "-13.33"
+   "loop", "match_stability", "86.99", "94.16", "91.11", "86.6", "97.74", "88.55"
+   "loop", "bias_loop_stability", "54.67", "92.76", "87.77", "86.2", "89.78", "73.3"
+   "startup", "bias_startup", "1", "1", "1", "1", "1", "1"
+
+.. csv-table::
+   :header: "Bench", "Row", "ss, -40 C, 1.98 V", "ff, 85 C, 1.62 V", "ss, 85 C, 1.62 V", "ff, -40 C, 1.98 V", "ff, 85 C, 1.98 V, R and C high", "ss, -40 C, 1.62 V, R and C low"
+
+   "lodrv", "lodrv_current", "2.051", "1.726", "1.695", "2.039", "2.154", "1.604"
+   "lodrv", "lodrv_gap", "0", "0", "0", "0", "0", "0"
+   "lodrv", "lodrv_swing", "108.1", "107.2", "108", "107.1", "106.2", "109.5"
+   "lodrv", "lodrv_hold", "1", "1", "1", "1", "1", "1"
+   "clkin", "clkin_delay_min", "0.6569", "0.8434", "1.139", "0.5011", "0.573", "1.183"
+   "clkin", "clkin_delay_max", "0.6569", "0.8434", "1.139", "0.5011", "0.573", "1.183"
+
+At ss, 85 C, 1.62 V the conversion gain misses 8 dB, and at ss, -40 C, 1.98 V the gain drop
+misses 1 dB. Both stand in ``signoff/pending``.
 
 Curves
 ------
@@ -153,7 +262,7 @@ average and the two IIR stages at 0.375 and 0.667 beside it, scaled to the model
 100 MHz update, so tones above 50 MHz are taken where they fold. The charge that leaks from
 X lowers the first pole in operation to about 0.27, which widens the band and leaves
 14.6 dB of attenuation at 25 MHz against the 16.4 dB of the ideal chain.
-MODEL_RUN_IF
+From ``make if-response`` (parameters and transistor points from the model bench at tt on 014a754).
 
 Gain and S11 against frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -163,7 +272,7 @@ Gain and S11 against frequency
 Left, the conversion gain at 1.5625 MHz IF with the LO tuned along the RF, estimated from the
 model's gain at 2.4 GHz and the transconductance's .ac sweep from 2.2 to 2.6 GHz (schematic
 gm with its outputs held at vcm). Right, S11 at the source plane (schematic gm, extracted
-core). MODEL_RUN_BAND
+core). From ``make band`` (parameters from the model bench at tt on 014a754, s11 at tt on the same commit).
 
 .. image:: s11_tt.png
 
@@ -178,7 +287,7 @@ Gain drop against input level
 The drop of the conversion gain against the available input level, from the model, with the
 transistors' drop at -20 dBm from the conv bench. The model's transconductor compresses as
 measured with its outputs held at vcm, so it does not see the swing that X puts back on the
-gm nodes, and it reads less drop than the transistors. MODEL_RUN_COMPRESSION
+gm nodes, and it reads less drop than the transistors. From ``make compression`` (parameters from the model bench at tt on 014a754, conv at tt on the same commit, which reads a drop of 0.922 dB at -20 dBm against the model's 0.615 dB).
 
 Wake
 ~~~~
@@ -202,7 +311,7 @@ a1 and a2 against capacitor mismatch
 .. image:: model_mismatch.png
 
 a1 and a2 recovered from the model's test-mode steps, with one capacitor off by up to 4 %.
-The grey lines are the specification's 5 % bounds. MODEL_RUN_MISMATCH
+The grey lines are the specification's 5 % bounds. From ``make a-mismatch`` (parameters from the model bench at tt on 014a754).
 
 IF samples
 ~~~~~~~~~~
@@ -230,21 +339,90 @@ output buffer's gain and the 50 MHz readout. It runs in Icarus with the sequence
 The model bench (``benches/model.py``) takes its parameters from block simulations at the
 same corner and runs the whole circuit's small-signal window on transistors beside it.
 
-MODEL_TABLE
+The table gives the parameters at tt, each with the block simulation that gives it, and the
+model against the transistors in the same run (the CI run of ae963c4, which gave exactly the figures of ``make records`` on 014a754).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 52
+
+   * - Parameter
+     - tt
+     - Block simulation
+   * - GM, current of one gm node per volt at the pins
+     - 13.55 mS
+     - gm and cmgen with both outputs held at vcm, -40 dBm tone at 2.4015625 GHz
+   * - A_SAT, soft-limiter knee of GM
+     - 129 mV
+     - the same at -20 dBm, where GM falls to 12.61 mS with 50.9 mV at the pins
+   * - C_P, capacitance of one gm node
+     - 92.3 fF
+     - the gm_node bench, .ac at 2.4 GHz with the core's LO gates open
+   * - R_OUT, output resistance of one gm node
+     - 6.03 kohm
+     - the gm_node bench, .ac at 100 MHz
+   * - R_SW, one LO switch
+     - 195 ohm
+     - the extracted core, real part of the impedance through TG+ at 10 MHz
+   * - C_X, C_R1, C_R2, C_B (differential)
+     - 6.53, 10.87, 10.87, 21.18 pF
+     - the extracted core with the output buffer, .ac at 100 kHz through the closed switches
+   * - G_SF, output buffer gain
+     - 0.939
+     - the sfbuf bench
+
+The share of the gm current that reaches X through the LO switch, against R_OUT and C_P, is
+0.937, and the leak across X, 2 C_P f_LO + 1/(2 R_OUT), is 0.526 mS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Model
+     - Transistors
+   * - conversion gain at 1.5625 MHz
+     - 13.92 dB
+     - 13.38 dB
+   * - conversion gain at 6.25 MHz
+     - 11.08 dB
+     - 10.56 dB
+   * - conversion gain at 12.5 MHz
+     - 6.46 dB
+     - 5.94 dB
+   * - running first pole a1_run
+     - 0.2654
+     - 0.2660
+   * - running second pole a2_run
+     - 0.6605
+     - 0.6595
+   * - attenuation at 25 MHz against 1.5625 MHz
+     - 14.57 dB
+     - not run
+
+The model reads 0.54 dB above the transistors at every tone, while its running poles agree
+within 0.001, so the difference is a scale factor and not a shape. The model leaves out the
+finite LO edges, during which both switch pairs conduct, and compresses its transconductor
+with the outputs held, so it is the figure of the transistors that you should design with.
 
 Noise
 -----
 
 The DSB noise figure at 1.5625 MHz IF is an estimate from .noise plus kT/C, because ngspice
-has no periodic noise analysis: NOISE_FIGURES. The specification's stretch goal of 8 dB is not
+has no periodic noise analysis: 10.07, 8.89 and 11.72 dB at tt, ss_cold and ff_hot in the CI run of ae963c4. The specification's stretch goal of 8 dB is not
 met.
 
 Open items
 ----------
 
 ``signoff/pending`` lists every row that is not met with its best figure and its attempts.
-At the time of this datasheet the design's own rows on the leak from X (running_a1,
-gm_leak, gm_rout), on the headroom of the transconductor (gm_header_margin,
-gm_stack_current) and on the output buffer's settling (sfbuf_settle) are open, and so are
-the conversion gain at ss, 85 C, 1.62 V and the gain drop at ss, -40 C, 1.98 V (crossings
-outside CI).
+At the time of this datasheet these are open:
+
+- seq_setup_slack: the routed sequencer misses setup by 2.30 ns at the slow corner. The
+  sample selects change on the rising edge of the clock and must settle before the delayed
+  clock rises, d later, and the flow times d at its shortest (0.3 ns) with the clock tree's
+  insertion delay on the registers. Hold (0.31 ns) and routing (no violation) are met.
+- the design's own rows on the leak from X (running_a1, gm_leak, gm_rout), on the headroom of
+  the transconductor (gm_header_margin, gm_stack_current) and on the output buffer's
+  settling (sfbuf_settle);
+- the conversion gain at ss, 85 C, 1.62 V and the gain drop at ss, -40 C, 1.98 V, at
+  crossings outside CI.

@@ -25,13 +25,17 @@ The [datasheet](doc/datasheet.rst) is the user guide, with the main curves.
 ## Results
 
 Every figure below comes from `signoff run signoff/felspar_mix.toml` in one run of `.ci/run`
-in a fresh clone of commit 6466ccb, at the three corners of the specification: tt (1.8 V,
+in a fresh clone of commit ae963c4, at the three corners of the specification: tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 The sampling core is the extracted layout with its transistor fingers merged, and every other
 block is its schematic; the schematic blocks keep their estimated wire loads. The rows down
 to atten_25m are the specification's (nf_dsb and atten_25m are stretch rows), and the rows
 after them are the project's own design targets. `signoff/pending` lists every row that is
-not met or not built, with its best figure and its attempts. Phase margins come from the
+not met, with its best figure and its attempts. The transistor figures equal those of the
+CI run of 6466ccb, since the circuit has not changed. model_agreement and atten_25m come from
+the real-number model at tt against the transistors' small-signal window in the same bench,
+seq_bench from the sequencer's bench and reset test in Icarus, and the seq slack and
+violation rows from the stock OpenROAD flow at its slow and fast corners. Phase margins come from the
 loop gain in .ac, broken at one point in the bench's own copy of the gm netlist. The noise
 figure is an estimate from .noise plus kT/C. The table is printed by
 `scripts/results_table.py` from the run's `values.csv`.
@@ -50,16 +54,16 @@ figure is an estimate from .noise plus kT/C. The table is printed by
 | a2 | tmode.a2 | ≥ 0.63365 ≤ 0.70035 | 0.6582 | 0.6586 | 0.6561 |
 | a1_mismatch | tmode.a1 | ≥ 0.35625 ≤ 0.39375 | 0.3784 to 0.3823 (10 samples) | – | – |
 | a2_mismatch | tmode.a2 | ≥ 0.63365 ≤ 0.70035 | 0.6563 to 0.6589 (10 samples) | – | – |
-| model_agreement | model.gain_err_db | ≤ 1 dB | – | – | – |
+| model_agreement | model.gain_err_db | ≤ 1 dB | 0.539 | – | – |
 | match_stability | loop.pm_deg | ≥ 45 deg | 87.97 | 90.78 | 91.83 |
 | bias_loop_stability | loop.pm_bias_deg | ≥ 45 deg | 77.73 | 69.2 | 91.3 |
 | bias_startup | startup.ratio | ≥ 0.98 ≤ 1.02 | 1 | 1 | 1 |
-| seq_bench | seq.failures | ≤ 0 | – | – | – |
-| seq_setup_slack | flow.setup_slack_ns | ≥ 0 ns | – | – | – |
-| seq_hold_slack | flow.hold_slack_ns | ≥ 0 ns | – | – | – |
-| seq_route_violations | flow.violations | ≤ 0 | – | – | – |
+| seq_bench | seq.failures | ≤ 0 | 0 | – | – |
+| seq_setup_slack | flow.setup_slack_ns | ≥ 0 ns | -2.3 | – | – |
+| seq_hold_slack | flow.hold_slack_ns | ≥ 0 ns | 0.31 | – | – |
+| seq_route_violations | flow.violations | ≤ 0 | 0 | – | – |
 | nf_dsb | noise.nf_db | ≤ 8 dB | 10.07 | 8.892 | 11.72 |
-| atten_25m | model.atten_db | ≥ 15 dB | – | – | – |
+| atten_25m | model.atten_db | ≥ 15 dB | 14.57 | – | – |
 | running_a1 | conv.a1_run | ≥ 0.3 | 0.266 | 0.2494 | 0.2247 |
 | running_a2 | conv.a2_run | ≥ 0.63365 ≤ 0.70035 | 0.6595 | 0.6925 | 0.6589 |
 | test_isolation | tiso.r_test_mohm | ≥ 16 Mohm | 3.475e+04 | 4.001e+04 | 31.94 |
@@ -249,7 +253,7 @@ failing item stands in `signoff/pending`, which is where the project stands now.
 | Command | What it does |
 |---|---|
 | `make` | netlists every xschem cell into `build/xschem`, compiles the sequencer for co-simulation and synthesises its gate-level view into `build/seq` |
-| `make demo` | first runs the real-number model at tt from `model/parameters_tt.txt` and plots its IF response into `build/demo/model_if_response.png` within seconds, then runs the conversion-gain testbench on transistors at the typical corner and plots the IF samples and their spectrum into `doc/conv_tt.png`, reporting the elapsed minutes while it runs and printing the gain whether or not a row is met DEMO_TIME |
+| `make demo` | first runs the real-number model at tt from `model/parameters_tt.txt` and plots its IF response into `build/demo/model_if_response.png` within seconds, then runs the conversion-gain testbench on transistors at the typical corner and plots the IF samples and their spectrum into `doc/conv_tt.png`, reporting the elapsed minutes while it runs and printing the gain whether or not a row is met; in a fresh clone of ad2b430 with an empty HOME it took 1 min 54 s on 8 cores, the build included, printed the model's 13.920 dB within seconds and then 13.381 dB from the transistors |
 | `make records` | runs the model bench, conv and s11 at tt into `build/records`, then the records that the model carries into `doc/`: `make if-response` (100 kHz to 150 MHz), `make compression` (gain against input level up to -10 dBm), `make a-mismatch` (a1 and a2 against capacitor errors) and `make band` (gain and S11 across the band), each a CSV table and a PNG (outside CI) |
 | `make model-parameters` | writes the model bench's parameters at tt into `model/parameters_tt.txt`, which `make demo` starts from |
 | `make seq-bench` | runs the sequencer's self-checking bench and its reset test in Icarus into `build/tb` |
@@ -285,22 +289,23 @@ CI runs `bash .ci/run`, which installs the Python packages, prints `signoff/pend
 
 ## Run time
 
-The CI run of 6658f1b (`.ci/run` in a fresh clone, on 8 cores of an otherwise quiet
-machine) took 12.5 minutes of wall time and 86 CPU-minutes for the whole script, measured
-with `/usr/bin/time`, and gave exactly the figures of the run of 6466ccb in the results
-table. The command benches print their own simulation time, and the rest is the sum over the
-other benches, their corners and mismatch samples, the planted faults, the drawn core's
-configuration and pytest.
+The CI run of ae963c4 (`.ci/run` in a fresh clone with an empty HOME, on 8 cores of an
+otherwise quiet machine) took 5 min 14 s of wall time and 21.5 CPU-minutes for the whole
+script, measured with `/usr/bin/time`. The command benches print their own CPU time, and the
+rest is the sum over the builds, the other benches, their corners and mismatch samples, the
+planted faults, the drawn core's configuration and pytest.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| conv (woken and settled runs) | 6 | 31.6 |
-| wake (woken and reference runs) | 6 | 32.2 |
-| every other bench, the faults, the core's configuration and pytest | | 22 |
-| all | | 86 |
+| conv (woken and settled runs) | 6 | 5.1 |
+| wake (woken and reference runs) | 6 | 5.0 |
+| flow (the stock OpenROAD flow on two cores) | 1 | 2.0 |
+| model (block simulations, the transistors' small-signal window, the model in Icarus) | 6 | 1.4 |
+| every other bench, the builds, the faults, the core's configuration and pytest | | 8.0 |
+| all | | 21.5 |
 
-That is within the 170 CPU-minutes and 30 minutes that CI must keep to on a 2-core machine.
-The co-simulated sequencer's XSPICE devices make ngspice cut its truncation-error tolerance
-to 1 for the whole circuit; conv and wake keep the default with `set xtrtol=7` and a 20 ps
-largest step, which halved their time (see `doc/failures.rst`). Each ngspice run uses one
-thread.
+That is well within the 190 CPU-minutes and 30 minutes that CI must keep to on a 2-core
+machine. The co-simulated sequencer's XSPICE devices make ngspice cut its truncation-error
+tolerance to 1 for the whole circuit; conv and wake keep the default with `set xtrtol=7` and
+a 20 ps largest step, which halved their time (see `doc/failures.rst`). Each ngspice run uses
+one thread.
