@@ -9,7 +9,8 @@ import numpy as np
 from .measure import MeasurementError, bin_amplitude, gain_db
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "rtl/phase_seq.sv", ROOT / "model/felspar_mix_model.sv", ROOT / "model/model_run.sv"]
+SOURCES = [ROOT / "rtl/phase_seq.sv", ROOT / "model/felspar_mix_model.sv", ROOT / "model/model_run.sv",
+           ROOT / "model/bench_clocks.sv"]
 
 LO = 2.4e9
 READOUT_RATE = 50e6

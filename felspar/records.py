@@ -260,6 +260,7 @@ def main(argv=None):
     parameters = model.read_parameters(arguments.parameters)
     figures = printed_figures(arguments.log) if arguments.log else {}
     out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
     work = Path("build/model_runs") / arguments.record
     source = f"the model bench's parameters of {arguments.name}"
     print(f"records: {arguments.record} from {arguments.parameters}", flush=True)

@@ -10,13 +10,13 @@ all: model
 model: build/model/model_run.vvp
 
 # compile the model and the sequencer with the default parameters
-build/model/model_run.vvp: rtl/phase_seq.sv model/felspar_mix_model.sv model/model_run.sv
+build/model/model_run.vvp: rtl/phase_seq.sv model/felspar_mix_model.sv model/model_run.sv model/bench_clocks.sv
 	@mkdir -p build/model
 	iverilog -g2012 -s model_run -o $@ $^
 
 # the model bench at tt: parameters from block simulations and the transistors' small-signal window
 # signoff sim exits 1 when a row is missed, so each run is judged by the figures it leaves.
-$(RECORD_RUN)/parameters.txt: model/felspar_mix_model.sv benches/model.py all
+$(RECORD_RUN)/parameters.txt: model/felspar_mix_model.sv model/bench_clocks.sv benches/model.py all
 	-signoff sim signoff/felspar_mix.toml model --corner tt --out $(RECORDS)/model
 	@grep -q '^gain_err_db = ' $(RECORD_RUN)/command.log && test -s $@
 

@@ -15,12 +15,7 @@ module model_run #(
     parameter real D_NS = 0.75
 );
 
-    localparam real LO_HALF_NS = 1.0e9 / 2.4e9 / 2.0;
-    localparam int HALVES_PER_CLOCK = 48;
-
-    logic lo = 1'b0;
-    logic ck = 1'b0;
-    logic ckd = 1'b0;
+    logic lo, ck, ckd;
     logic en = 1'b0;
     logic tmode = 1'b0;
     logic s1, s2, r1, r2, z1, z2, smp, lo_hold, gm_off, tsw;
@@ -66,36 +61,11 @@ module model_run #(
         end
     end
 
-    // LO edges at exact multiples of its half period, stopped in test mode
-    initial begin : lo_source
-        longint half;
-        half = 0;
-        #0;
-        if (!tmode)
-            forever begin
-                half++;
-                #(half * LO_HALF_NS - $realtime);
-                lo = !lo;
-            end
-    end
-
-    // ck rises ck_offset_ns after an LO rising edge, ckd follows by D_NS
-    initial begin : clock_source
-        longint period;
-        period = 0;
-        #0;
-        forever begin
-            #(ck_offset_ns + period * clock_period_ns - $realtime);
-            ck = 1'b1;
-            #(D_NS);
-            ckd = 1'b1;
-            #(clock_period_ns / 2.0 - D_NS);
-            ck = 1'b0;
-            #(D_NS);
-            ckd = 1'b0;
-            period++;
-        end
-    end
+    // LO and clocks; the LO stays still in test mode
+    bench_clocks clocks (
+        .lo_run(!tmode), .offset(ck_offset_ns), .period(clock_period_ns), .delay(D_NS),
+        .lo, .ck, .ckd
+    );
 
     // Enable after the first clock period
     initial begin

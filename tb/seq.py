@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = "build/seq/phase_seq_gl.v"
 RTL = "rtl/phase_seq.sv"
+CLOCKS = "model/bench_clocks.sv"
 SUMMARY = re.compile(r"^failures = (\d+)$")
 GAIN_LINE = re.compile(r"^seq_tb: IF gain at ")
 RESET_LINE = re.compile(r"^seq_reset_tb: [0-9.]+ ns reset asserted$")
@@ -43,10 +44,10 @@ def gate_netlist():
 # Compiled benches: name, iverilog options and sources
 def builds():
     return [
-        ("seq_tb", [], ["tb/seq_tb.sv", RTL, "model/felspar_mix_model.sv"]),
-        ("seq_reset_rtl", [], ["tb/seq_reset_tb.sv", RTL]),
+        ("seq_tb", [], ["tb/seq_tb.sv", RTL, "model/felspar_mix_model.sv", CLOCKS]),
+        ("seq_reset_rtl", [], ["tb/seq_reset_tb.sv", RTL, CLOCKS]),
         # UNIT_DELAY is set empty, so the flip-flops switch with no delay as the RTL does
-        ("seq_reset_gl", ["-DFUNCTIONAL", "-DUNIT_DELAY="], [*cell_models(), gate_netlist(), "tb/seq_reset_tb.sv"]),
+        ("seq_reset_gl", ["-DFUNCTIONAL", "-DUNIT_DELAY="], [*cell_models(), gate_netlist(), "tb/seq_reset_tb.sv", CLOCKS]),
     ]
 
 

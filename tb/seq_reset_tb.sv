@@ -9,8 +9,7 @@ module seq_reset_tb;
     localparam real RESET_TIME = 0.2;
     localparam int OUTPUTS = 10;
 
-    logic ck = 1'b0;
-    logic ckd = 1'b0;
+    logic ck, ckd;
     logic en = 1'bx;
     logic tmode = 1'b0;
     wire s1, s2, r1, r2, z1, z2, smp, lo_hold, gm_off, tsw;
@@ -42,21 +41,7 @@ module seq_reset_tb;
     endfunction
 
     // ck and ckd, delayed by DELAY
-    initial begin : clock_source
-        longint count;
-        count = 0;
-        forever begin
-            #(CK_OFFSET + count * PERIOD - $realtime);
-            ck = 1'b1;
-            #(DELAY);
-            ckd = 1'b1;
-            #(PERIOD / 2.0 - DELAY);
-            ck = 1'b0;
-            #(DELAY);
-            ckd = 1'b0;
-            count++;
-        end
-    end
+    bench_clocks clocks (.lo_run(1'b0), .offset(CK_OFFSET), .period(PERIOD), .delay(DELAY), .lo(), .ck, .ckd);
 
     // Check every output once an event has settled
     always @(ck, ckd, en, tmode, outputs) begin

@@ -6,7 +6,6 @@ module seq_tb;
     localparam real PERIOD = 10.0;
     localparam real CK_OFFSET = 0.3;
     localparam real LO_FREQUENCY = 2.4e9;
-    localparam real LO_HALF = 1.0e9 / LO_FREQUENCY / 2.0;
     localparam real TOLERANCE = 1.0e-3;
     localparam real SETTLE = 1.0e-6;
     localparam real PI = 3.141592653589793;
@@ -32,9 +31,7 @@ module seq_tb;
     localparam int S1 = 0, S2 = 1, R1 = 2, R2 = 3, Z1 = 4, Z2 = 5, SMP = 6, LO_HOLD = 7, GM_OFF = 8, TSW = 9;
     localparam int OUTPUTS = 10;
 
-    logic lo = 1'b0;
-    logic ck = 1'b0;
-    logic ckd = 1'b0;
+    logic lo, ck, ckd;
     logic en = 1'bx;
     logic tmode = 1'b0;
     logic s1, s2, r1, r2, z1, z2, smp, lo_hold, gm_off, tsw;
@@ -131,34 +128,10 @@ module seq_tb;
         $display("seq_tb: d %0.3f ns", d);
     end
 
-    // LO edges at exact multiples of its half period
-    initial begin : lo_source
-        longint half;
-        half = 0;
-        forever begin
-            half++;
-            #(half * LO_HALF - $realtime);
-            lo = !lo;
-        end
-    end
-
-    // ck rises at CK_OFFSET plus whole periods, ckd follows by d
-    initial begin : clock_source
-        longint count;
-        count = 0;
-        #0;
-        forever begin
-            #(CK_OFFSET + count * PERIOD - $realtime);
-            ck = 1'b1;
-            #(d);
-            ckd = 1'b1;
-            #(PERIOD / 2.0 - d);
-            ck = 1'b0;
-            #(d);
-            ckd = 1'b0;
-            count++;
-        end
-    end
+    // LO and clocks
+    bench_clocks #(.LO_FREQUENCY(LO_FREQUENCY)) clocks (
+        .lo_run(1'b1), .offset(CK_OFFSET), .period(PERIOD), .delay(d), .lo, .ck, .ckd
+    );
 
     // Reference state of the phase table
     logic running = 1'b0;
