@@ -14,8 +14,8 @@ of C_B to the IF pins. The block wakes from power-down into specification within
 leaks under 5 uA while it is off.
 
 At 1.5625 MHz IF the conversion gain is 13.4 dB at the typical corner and at least 9.3 dB at
-every corner of the specification, with the filter's 3 dB point near 5.7 MHz. The supply
-current is 8.8 mA at 1.8 V.
+every corner of the specification, and the supply current is 8.8 mA at 1.8 V, both in the CI
+run of ae963c4. The ideal filter has its 3 dB point near 5.7 MHz.
 
 Pins
 ----
@@ -88,21 +88,22 @@ rising edge to the next rising edge of the clock.
 
 C_B changes only in H windows. Take the IF output when smp falls, at the end of every other
 L window. The output common mode is about 1.05 V at the typical corner (the wake curve
-below).
+below, ``make curves`` on commit d440da4).
 
 Power-down
 ~~~~~~~~~~
 
 With en low the headers and footers of every stage are off, the LO and the clock are gated
 at their first gates, and the sequencer is held in reset with every switch open. The LO and
-the clock may keep running. The supply current is then at most 1.7 uA at ff_hot.
+the clock may keep running. The supply current is then at most 1.7 uA, at ff_hot (CI run of ae963c4).
 
 Wake
 ~~~~
 
 When en rises the bias reference starts, the common modes and the bias loops settle, and the
 sequencer starts at once. 1 us after enable the output common mode is within 10 mV of its
-final value and the transconductor current within 2 %, at every corner. Take the first
+final value and the transconductor current within 2 %, at every corner (CI run of ae963c4,
+0.67, 5.39 and 0.24 mV at tt, ss_cold and ff_hot). Take the first
 sample that you need at full accuracy from 1 us after enable.
 
 Test mode
@@ -115,7 +116,7 @@ switches connect tip and tin to the gm nodes for the first clock period only.
 
 1. Raise en with tmode high.
 2. Force a DC current between tip and tin during the first clock period (5 uA with a 1 MHz
-   clock puts about 50 mV on the output).
+   clock puts about 50 mV on the output in the tmode run at tt of ``make curves`` on d440da4).
 3. Clock the chip at 1 MHz and read ifp - ifn just before each rising clock edge, from the
    end of the second period on.
 4. Fit y_k = (a1 + a2) y_(k-1) - a1 a2 y_(k-2) + c to the differences of nine successive
