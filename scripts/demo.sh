@@ -14,7 +14,7 @@ python3 -m felspar.records if_response model/parameters_tt.txt --points 15 --rec
 echo "demo: the model's IF response is in build/demo/model_if_response.png; the transistors follow"
 
 # run the whole circuit in the background and report while it runs
-echo "demo: simulating the whole circuit at tt, 1.64 us from enable beside 0.88 us from a settled start, one core each (about 6 minutes)"
+echo "demo: simulating the whole circuit at tt, 1.64 us from enable beside 0.88 us from a settled start, one core each (about 2 minutes on 8 cores)"
 signoff sim signoff/felspar_mix.toml conv --corner tt > "$log" 2>&1 &
 job=$!
 start=$SECONDS
