@@ -19,9 +19,10 @@ vlon lon 0 {vdd}
 .param tester_freq=1e6 tester_period={1/tester_freq} tester_charge=5p
 xclk clk square swing={vdd} freq={tester_freq} edge=1n rsrc=50 delay={tester_period/2}
 
-* tester: 5 pC between tip and tin in the first period (5 uA at 1 MHz), 20 pF of pad and tester per pin
-itest tip tin pwl(0 0 {0.4*tester_period} 0 {0.4*tester_period+1n} {tester_charge*tester_freq} {1.4*tester_period} {tester_charge*tester_freq}
-+ {1.4*tester_period+1n} 0)
+* tester: 5 pC between tip and tin in the second period (5 uA at 1 MHz), the first test-mode
+* period after the sequencer's start period, 20 pF of pad and tester per pin
+itest tip tin pwl(0 0 {1.4*tester_period} 0 {1.4*tester_period+1n} {tester_charge*tester_freq} {2.4*tester_period} {tester_charge*tester_freq}
++ {2.4*tester_period+1n} 0)
 cpadp tip 0 20p
 cpadn tin 0 20p
 rpadp tip 0 10meg
@@ -33,7 +34,7 @@ xsn ifn holdn smp vdd 0 if_sampler
 
 * KLU takes about a third off the run time and moves a1 by 0.00002
 .option klu
-.tran 1n {10.6*tester_period} 0 {tester_period/500}
+.tran 1n {11.6*tester_period} 0 {tester_period/500}
 .control
 save v(ifp) v(ifn) v(clk) v(xdut.xrails.xcore.xp) v(xdut.xrails.xcore.xn)
 run

@@ -65,8 +65,9 @@ Normal operation
 ~~~~~~~~~~~~~~~~
 
 Raise en with the LO and the clock running. The phase sequencer starts on the first rising
-edge of the clock and runs the switches of the sampling core in a fixed order, which the
-table gives. H is the window in which the clock and its delayed copy are both high, L the
+edge of the clock. It keeps every switch open for that first clock period, its start
+period, and from the second period on runs the switches of the sampling core in a fixed
+order, which the table gives. H is the window in which the clock and its delayed copy are both high, L the
 window in which both are low, and each rotating capacitor samples from the delayed clock's
 rising edge to the next rising edge of the clock.
 
@@ -77,11 +78,15 @@ rising edge to the next rising edge of the clock.
      - Sample
      - H window
      - L window
-   * - even
+   * - start
+     - none
+     - none
+     - none
+   * - 1, 3, 5, ...
      - S1
      - R2 (C_R2 into C_B)
      - Z2, smp
-   * - odd
+   * - 2, 4, 6, ...
      - S2
      - R1
      - Z1
@@ -101,7 +106,8 @@ Wake
 ~~~~
 
 When en rises the bias reference starts, the common modes and the bias loops settle, and the
-sequencer starts at once. 1 us after enable the output common mode is within 10 mV of its
+sequencer starts on the first clock edge, with the switches running from the second clock
+period. 1 us after enable the output common mode is within 10 mV of its
 final value and the transconductor current within 2 %, at every corner (CI run of ae963c4,
 0.67, 5.39 and 0.24 mV at tt, ss_cold and ff_hot). Take the first
 sample that you need at full accuracy from 1 us after enable.
@@ -112,13 +118,15 @@ Test mode
 Test mode recovers a1 and a2 on a low-speed tester, with no trim. Hold en and tmode high and
 the LO pins static. The transconductor's stage A is then off, stage B's cascodes, headers and
 footers are off, its self-bias resistor is open, the LO is held on one phase, and the test
-switches connect tip and tin to the gm nodes for the first clock period only.
+switches connect tip and tin to the gm nodes for the first clock period after the start
+period only.
 
 1. Raise en with tmode high.
-2. Force a DC current between tip and tin during the first clock period (5 uA with a 1 MHz
-   clock puts about 50 mV on the output in the tmode run at tt of ``make curves`` on d440da4).
+2. Force a DC current between tip and tin during the second clock period, the first after
+   the start period (5 uA with a 1 MHz clock puts about 50 mV on the output in the tmode
+   run at tt of ``make curves`` on d440da4, when the current flowed in the first period).
 3. Clock the chip at 1 MHz and read ifp - ifn just before each rising clock edge, from the
-   end of the second period on.
+   end of the third period on.
 4. Fit y_k = (a1 + a2) y_(k-1) - a1 a2 y_(k-2) + c to the differences of nine successive
    outputs by least squares. a1 and a2 are the roots of z^2 - (a1 + a2) z + a1 a2, the
    smaller one a1. ``felspar/tmode.py`` does this.
@@ -418,10 +426,6 @@ Open items
 ``signoff/pending`` lists every row that is not met with its best figure and its attempts.
 At the time of this datasheet these are open:
 
-- seq_setup_slack: the routed sequencer misses setup by 2.30 ns at the slow corner. The
-  sample selects change on the rising edge of the clock and must settle before the delayed
-  clock rises, d later, and the flow times d at its shortest (0.3 ns) with the clock tree's
-  insertion delay on the registers. Hold (0.31 ns) and routing (no violation) are met.
 - the design's own rows on the leak from X (running_a1, gm_leak, gm_rout), on the headroom of
   the transconductor (gm_header_margin, gm_stack_current) and on the output buffer's
   settling (sfbuf_settle);

@@ -79,8 +79,9 @@ Second review
    * - Tester and pad capacitance on tip and tin hangs on X through the test resistors for
        the whole test, so 20 pF per pin makes a1 read 0.615.
      - blocker
-     - The sequencer closes the test switches for the first period only, and a1 and a2 are
-       fitted to the free decay that follows, from the end of the second period.
+     - The sequencer closes the test switches for the first period after its start period
+       only, and a1 and a2 are fitted to the free decay that follows, from the end of the
+       third period.
      - ``tmode`` loads each pin with 20 pF and 10 Mohm.
    * - The Z select shares a parity register with the R select, clocked on falling ck, so it
        can change just before its own window and short the capacitor being sampled.
@@ -227,3 +228,12 @@ failing case, its severity, the fix and the row or run that covers it. Open case
      - It stays planted as a listed miss; a second slip, B's header gates on the ungated
        bias, is caught by test_isolation.
      - The faults of ``signoff/felspar_mix.toml``.
+   * - The routed sequencer misses setup by 2.30 ns at the slow corner: the S selects
+       change on ck rising and must settle within d, before ckd rises.
+     - major
+     - The sample decode is split at mid-period into a part on ckd, whose select changes on
+       ckd falling, and a part on ck low, whose select changes on ck rising, each with half
+       a period to settle. The first clock period after en is a start period with every
+       switch open.
+     - ``flow`` (``seq_setup_slack``, ``seq_hold_slack``), ``seq`` (every phase rule at d of
+       0.3 and 1.5 ns) and ``overlap`` (``phase_gap``).

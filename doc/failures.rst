@@ -449,3 +449,21 @@ LVS refused the layout. The second removed a schematic unit of the other orienta
 the one drawn, and LVS refused the MIM areas. The fault now shorts the unit to its own top
 plate and removes a schematic unit of the same orientation, so LVS matches and a1 reads
 0.405 at tt (``signoff sim signoff/felspar_mix.toml tmode --corner tt`` in a patched copy).
+
+Sample selects raced the delayed clock
+--------------------------------------
+The routed sequencer missed setup by 2.30 ns at the slow corner (``make flow``, and the CI
+run of ae963c4). The parity registers that chose S1 or S2 changed on ck rising, and the
+select had to settle within the gap of d before ckd rose, while the registers' clock-to-Q
+alone was 0.8 to 1.3 ns at the slow corner and the clock tree added 0.74 ns; no setting of
+the flow closed it. The sample decode is now split at mid-period: the part of the window
+while ckd is high takes its select from a register clocked on ckd falling, the part while ck
+is low from a register clocked on ck rising, and each select changes while its own clock
+edge holds its part shut, with half a period to settle. A run register then needs a whole
+period after en before any select reads it, so the sequencer keeps every switch open in its
+first clock period, and the tester's charge moves to the second tester period. Every
+register resets to zero. The flow then met setup by 0.78 ns and hold by 0.21 ns with no
+violation (``signoff sim signoff/felspar_mix.toml flow`` on the new sequencer). Hold on the
+S outputs against ckd falling first read -0.56 ns, because the check took the launch at the
+shortest d and the capture at the longest, though both are the same ckd edge; the
+constraint gives that spread back.

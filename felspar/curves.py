@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from .measure import MeasurementError, iir_coefficients, read_wrdata
-from .tmode import BEFORE_EDGE, STEPS, rising_edges, step_outputs
+from .tmode import step_moments, step_outputs
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -209,7 +209,7 @@ def plot_tmode(folder, output):
 
     # take the samples and coefficients as felspar.tmode does
     samples = step_outputs(time, out, *trace["clk"])
-    moments = rising_edges(*trace["clk"])[2:STEPS + 2] - BEFORE_EDGE
+    moments = step_moments(*trace["clk"])
     first, second = iir_coefficients(samples)
     for name, value in (("a1", first), ("a2", second)):
         reported = printed(folder / "post.log", name)

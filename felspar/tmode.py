@@ -8,7 +8,12 @@ from .measure import MeasurementError, iir_coefficients, read_wrdata, run_post
 
 STEPS = 9
 BEFORE_EDGE = 20e-9
-HOLD_PERIOD = 3
+
+# Rising tester clock edges, counted from 0: the sequencer spends the period that edge 0
+# opens in its start period with every switch open, the test charge flows in the period
+# that edge 1 opens, and the test switches open at edge 2.
+FIRST_STEP_EDGE = 3
+HOLD_PERIOD = 4
 
 
 def rising_edges(clock_time, clock):
@@ -19,17 +24,22 @@ def rising_edges(clock_time, clock):
                      for i in rises])
 
 
-def step_outputs(output_time, output, clock_time, clock):
-    """The output at the end of each tester period from the second on, just before its closing clock edge.
-
-    The first period injects the test charge and the test switches open at the start of the
-    second, which adds a charge of its own; the free decay is clean from the end of the second.
-    """
+def step_moments(clock_time, clock):
+    """Just before the clock edge that closes each tester period, from the period in which the
+    test switches open onwards."""
     edges = rising_edges(clock_time, clock)
-    if len(edges) < STEPS + 2:
-        raise MeasurementError(f"{len(edges)} rising tester clock edges, {STEPS + 2} needed")
-    moments = edges[2:STEPS + 2] - BEFORE_EDGE
-    return np.interp(moments, output_time, output)
+    if len(edges) < STEPS + FIRST_STEP_EDGE:
+        raise MeasurementError(f"{len(edges)} rising tester clock edges, {STEPS + FIRST_STEP_EDGE} needed")
+    return edges[FIRST_STEP_EDGE:STEPS + FIRST_STEP_EDGE] - BEFORE_EDGE
+
+
+def step_outputs(output_time, output, clock_time, clock):
+    """The output at the end of each tester period from the one in which the test switches open.
+
+    The test switches open at the start of that period, which adds a charge of its own; the
+    free decay is clean from its end.
+    """
+    return np.interp(step_moments(clock_time, clock), output_time, output)
 
 
 def droop(x_time, x, clock_time, clock):

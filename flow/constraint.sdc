@@ -42,11 +42,18 @@ set_false_path -hold -from [get_ports {en tmode}]
 # window before it has closed (min).
 
 # S window, from ckd rising to ck rising
-# The parity leaves on ck rising and must arrive before the ckd edge d later,
-# so the setup check stays on that edge instead of the next one.
+# Its early part opens on ckd rising and its select changes on ckd falling; its
+# late part opens on ck falling and its select changes on ck rising. Each select
+# must settle before its part opens (max) and may change only once its part
+# has closed (min).
 set_output_delay -max 0 -clock ckd [get_ports {s1 s2}]
+set_output_delay -max 0 -clock ck -clock_fall -add_delay [get_ports {s1 s2}]
 set_output_delay -min 0 -clock ck -add_delay [get_ports {s1 s2}]
-set_multicycle_path -setup 0 -from [get_clocks ck] -through [get_ports {s1 s2}] -to [get_clocks ckd]
+# The early select and the edge that closes its part are the same ckd edge at
+# the same d. The hold check takes d at its shortest for the launch and at its
+# longest for the capture, so the delay gives the spread back, and the check
+# counts from that one edge: the select may change no sooner than it.
+set_output_delay -min [expr {$delay_max - $delay_min}] -clock ckd -clock_fall -add_delay [get_ports {s1 s2}]
 
 # H window, from ckd rising to ck falling
 set_output_delay -max 0 -clock ckd [get_ports {r1 r2}]

@@ -174,24 +174,26 @@ module seq_tb;
 
     function automatic logic [OUTPUTS-1:0] expected();
         logic [OUTPUTS-1:0] value;
-        logic even, odd, rising_gap, high_window, low_window, test;
-        even = running && period % 2 == 0;
-        odd = running && period % 2 == 1;
+        logic s1_period, s2_period, rising_gap, high_window, low_window, test;
+        // Period 0 is the start period with every switch open; the phase table
+        // starts with period 1, which samples on S1.
+        s1_period = running && period >= 1 && period % 2 == 1;
+        s2_period = running && period >= 2 && period % 2 == 0;
         rising_gap = ck && !ckd;
         high_window = ck && ckd;
         low_window = !ck && !ckd;
         test = en === 1'b1 && tmode === 1'b1;
         value = '0;
-        value[S1] = even && !rising_gap;
-        value[S2] = odd && !rising_gap;
-        value[R1] = odd && high_window;
-        value[R2] = even && high_window;
-        value[Z1] = odd && low_window;
-        value[Z2] = even && low_window;
-        value[SMP] = even && low_window;
+        value[S1] = s1_period && !rising_gap;
+        value[S2] = s2_period && !rising_gap;
+        value[R1] = s2_period && high_window;
+        value[R2] = s1_period && high_window;
+        value[Z1] = s2_period && low_window;
+        value[Z2] = s1_period && low_window;
+        value[SMP] = s1_period && low_window;
         value[LO_HOLD] = test;
         value[GM_OFF] = test;
-        value[TSW] = test && running && period == 0;
+        value[TSW] = test && running && period == 1;
         return value;
     endfunction
 

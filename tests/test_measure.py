@@ -194,13 +194,14 @@ def test_conv_main_fails_without_data(tmp_path):
 # tmode figures
 
 def write_tmode(path, first, second, leak=0.0):
-    """A tmode.dat whose output steps through a known decay, one level per tester period, and
-    an X that holds each level, losing a share leak of it by the end of the period."""
-    time = np.arange(0, 10.6e-6, 2e-9)
+    """A tmode.dat whose output steps through a known decay, one level per tester period from the
+    third, after the start period and the period of the test charge, and an X that holds each
+    level, losing a share leak of it by the end of the period."""
+    time = np.arange(0, 11.6e-6, 2e-9)
     clock = np.where(((time - 0.5e-6) % 1e-6 < 0.5e-6) & (time >= 0.5e-6), 1.8, 0.0)
     levels = decay(first, second, 12, offset=2e-3, kick=0.05)
     # the output moves in the H window, just after each rising edge
-    period = np.floor((time - 0.5e-6 - 5e-9) / 1e-6).astype(int)
+    period = np.floor((time - 1.5e-6 - 5e-9) / 1e-6).astype(int)
     output = np.where(period >= 0, levels[np.clip(period, 0, 11)], 0.0) + 0.01
     into = ((time - 0.5e-6 - 5e-9) % 1e-6) / 1e-6
     x = 2 * output * (1 - leak * into)

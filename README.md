@@ -225,21 +225,23 @@ edge of ck.
 
 | Period | Sample | H window | L window |
 |---|---|---|---|
-| even | S1 | R2 (C_R2 into C_B) | Z2, smp |
-| odd | S2 | R1 | Z1 |
+| start (the first after en) | none | none | none |
+| 1, 3, 5, ... | S1 | R2 (C_R2 into C_B) | Z2, smp |
+| 2, 4, 6, ... | S2 | R1 | Z1 |
 
 In test mode (en and tmode high) stage A is off, B's cascodes, headers and footers are off
 and R_B is open, the LO is held on one phase, and the test switches close for the first
-clock period only. Outside that period two small transmission gates hold tip and tin at
-vcm, so the tester's pads never pull the common mode of X away. A tester forces a DC
-current between tip and tin during the first period, clocks the chip at 1 MHz, and reads
-the IF output at the end of each period. a1 and a2 are the roots of a least-squares fit to
-the free decay, the smaller root taken as a1 (`felspar/tmode.py`). tmode prints the droop of
-X within one period (`x_droop_pct`). With a 100 kHz tester clock (`signoff sim
-signoff/felspar_mix.toml tmode --corner tt,ss_cold,ff_hot --at tester_freq=1e5` on the
-circuit of e4cfb08) a1 reads 0.3747, 0.3744 and 0.3774 and a2 0.6639, 0.6648 and 0.6639 at
-tt, ss_cold and ff_hot, with X drooping 0.17 %, 0.15 % and -0.59 % within one step, so a1
-and a2 hold at every corner with a tester clock of 100 kHz. Slower clocks were not run.
+clock period after the start period only. Outside that period two small transmission gates
+hold tip and tin at vcm, so the tester's pads never pull the common mode of X away. A
+tester forces a DC current between tip and tin during the second period, the first after
+the start period, clocks the chip at 1 MHz, and reads the IF output at the end of each
+period from the third. a1 and a2 are the roots of a least-squares fit to the free decay,
+the smaller root taken as a1 (`felspar/tmode.py`). tmode prints the droop of X within one
+period (`x_droop_pct`). With a 100 kHz tester clock (`signoff sim signoff/felspar_mix.toml
+tmode --corner tt,ss_cold,ff_hot --at tester_freq=1e5` on the circuit of e4cfb08) a1 reads
+0.3747, 0.3744 and 0.3774 and a2 0.6639, 0.6648 and 0.6639 at tt, ss_cold and ff_hot, with
+X drooping 0.17 %, 0.15 % and -0.59 % within one step, so a1 and a2 hold at every corner
+with a tester clock of 100 kHz. Slower clocks were not run.
 
 ## Building and testing
 
