@@ -22,8 +22,9 @@ cgmn gmn 0 60f
 rgmp gmp vcm 100meg
 rgmn gmn vcm 100meg
 
-* tester: 5 uA between tip and tin around the first period, 20 pF of pad and tester per pin
-itest tip tin pwl(0 0 0.4u 0 0.401u 5u 1.4u 5u 1.401u 0)
+* tester: 5 uA between tip and tin around the second period, the first after the sequencer's
+* start period, 20 pF of pad and tester per pin
+itest tip tin pwl(0 0 1.4u 0 1.401u 5u 2.4u 5u 2.401u 0)
 cpadp tip 0 20p
 cpadn tin 0 20p
 rpadp tip 0 10meg
@@ -34,9 +35,10 @@ vclk clk 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
 
 * Phase gates, each pair from its own source through 500 ohm with 0.2 ns edges.
 * Every switch is closed until 0.3 us, which shorts all capacitors to the reset level.
-* Period k starts at 0.5 us + k us. Even periods sample on S1, read C_R2 out in the first
-* half (R2) and reset it in the second (Z2), and odd periods do the same with the other pair.
-.param t0 = 0.5u
+* As in the sequencer, the period from 0.5 us is a start period with every switch open, and
+* active period k starts at 1.5 us + k us. Even periods sample on S1, read C_R2 out in the
+* first half (R2) and reset it in the second (Z2), and odd periods do the same with the other pair.
+.param t0 = 1.5u
 .param tp = 1u
 .param d = 0.75n
 .param e = 0.2n

@@ -466,4 +466,7 @@ register resets to zero. The flow then met setup by 0.78 ns and hold by 0.21 ns 
 violation (``signoff sim signoff/felspar_mix.toml flow`` on the new sequencer). Hold on the
 S outputs against ckd falling first read -0.56 ns, because the check took the launch at the
 shortest d and the capture at the longest, though both are the same ckd edge; the
-constraint gives that spread back.
+constraint gives that spread back. The first CI run of the new sequencer (2f83173)
+read core_a1 0.365 at tt, because core_tmode, which drives the core's phases itself, still
+put the test charge in the first period while the shared fit read one period later; its
+phases now keep the same start period (0.3816 at tt again).
