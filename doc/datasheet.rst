@@ -15,7 +15,7 @@ leaks under 5 uA while it is off.
 
 At 1.5625 MHz IF the conversion gain is 13.4 dB at the typical corner and at least 9.3 dB at
 every corner of the specification, and the supply current is 8.8 mA at 1.8 V, both in the CI
-run of ae963c4. The ideal filter has its 3 dB point near 5.7 MHz.
+run of 65f58c2. The ideal filter has its 3 dB point near 5.7 MHz.
 
 Pins
 ----
@@ -100,7 +100,7 @@ Power-down
 
 With en low the headers and footers of every stage are off, the LO and the clock are gated
 at their first gates, and the sequencer is held in reset with every switch open. The LO and
-the clock may keep running. The supply current is then at most 1.7 uA, at ff_hot (CI run of ae963c4).
+the clock may keep running. The supply current is then at most 1.7 uA, at ff_hot (CI run of 65f58c2).
 
 Wake
 ~~~~
@@ -108,8 +108,8 @@ Wake
 When en rises the bias reference starts, the common modes and the bias loops settle, and the
 sequencer starts on the first clock edge, with the switches running from the second clock
 period. 1 us after enable the output common mode is within 10 mV of its
-final value and the transconductor current within 2 %, at every corner (CI run of ae963c4,
-0.67, 5.39 and 0.24 mV at tt, ss_cold and ff_hot). Take the first
+final value and the transconductor current within 2 %, at every corner (CI run of 65f58c2,
+0.69, 5.00 and 0.19 mV at tt, ss_cold and ff_hot). Take the first
 sample that you need at full accuracy from 1 us after enable.
 
 Test mode
@@ -147,7 +147,7 @@ Results
 The table gives every row of the specification and of the design's own targets at the three
 corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and
 ff_hot (ff, 1.98 V, 85 C, low R and C). Every figure comes from ``signoff run
-signoff/felspar_mix.toml`` in the CI run of ae963c4, and the last column says where it comes
+signoff/felspar_mix.toml`` in the CI run of 65f58c2, and the last column says where it comes
 from: the transistors with the drawn core extracted and every other block from its
 schematic, the schematic alone, the real-number model, Icarus or the OpenROAD flow. Mismatch
 rows give the range of ten fixed-seed samples. nf_dsb and atten_25m are stretch rows of the
@@ -159,35 +159,35 @@ the same CI run.
    :header: Row, Limit, tt, ss_cold, ff_hot, Source
 
    "function_tt", "≥ 8 dB", "13.38", "–", "–", "transistors, extracted core"
-   "conv_gain", "≥ 8 dB", "13.38", "9.283", "13.8", "transistors, extracted core"
+   "conv_gain", "≥ 8 dB", "13.38", "9.285", "13.8", "transistors, extracted core"
    "s11", "≤ -8 dB", "-13.11", "-10.41", "-15.64", "transistors, extracted core"
-   "gain_drop", "≤ 1 dB", "0.922", "0.315", "0.634", "transistors, extracted core"
-   "vcm_settle", "≤ 10 mV", "0.673", "5.394", "0.2425", "transistors, extracted core"
-   "igm_settle", "≤ 2 %", "0.0001929", "0.001258", "0.0001462", "transistors, extracted core"
-   "supply_current", "≤ 12 mA", "8.833", "–", "–", "transistors, extracted core"
-   "pd_current", "≤ 5 uA", "0.0162", "0.008597", "1.681", "transistors, extracted core"
-   "a1", "≥ 0.35625 ≤ 0.39375", "0.3795", "0.3803", "0.381", "transistors, extracted core"
-   "a2", "≥ 0.63365 ≤ 0.70035", "0.6582", "0.6586", "0.6561", "transistors, extracted core"
-   "a1_mismatch", "≥ 0.35625 ≤ 0.39375", "0.3784 to 0.3823 (10 samples)", "–", "–", "transistors, extracted core"
-   "a2_mismatch", "≥ 0.63365 ≤ 0.70035", "0.6563 to 0.6589 (10 samples)", "–", "–", "transistors, extracted core"
+   "gain_drop", "≤ 1 dB", "0.915", "0.324", "0.635", "transistors, extracted core"
+   "vcm_settle", "≤ 10 mV", "0.694", "5", "0.1852", "transistors, extracted core"
+   "igm_settle", "≤ 2 %", "0.0001929", "0.001369", "8.995e-05", "transistors, extracted core"
+   "supply_current", "≤ 12 mA", "8.837", "–", "–", "transistors, extracted core"
+   "pd_current", "≤ 5 uA", "0.01625", "0.00868", "1.681", "transistors, extracted core"
+   "a1", "≥ 0.35625 ≤ 0.39375", "0.3794", "0.3804", "0.3808", "transistors, extracted core"
+   "a2", "≥ 0.63365 ≤ 0.70035", "0.6583", "0.6584", "0.6562", "transistors, extracted core"
+   "a1_mismatch", "≥ 0.35625 ≤ 0.39375", "0.3785 to 0.3822 (10 samples)", "–", "–", "transistors, extracted core"
+   "a2_mismatch", "≥ 0.63365 ≤ 0.70035", "0.6564 to 0.6589 (10 samples)", "–", "–", "transistors, extracted core"
    "model_agreement", "≤ 1 dB", "0.539", "–", "–", "model against transistors, extracted core"
    "match_stability", "≥ 45 deg", "87.97", "90.78", "91.83", "transistors, extracted core"
    "bias_loop_stability", "≥ 45 deg", "77.73", "69.2", "91.3", "transistors, extracted core"
    "bias_startup", "≥ 0.98 ≤ 1.02", "1", "1", "1", "schematic"
    "seq_bench", "≤ 0", "0", "–", "–", "RTL and gate level in Icarus"
-   "seq_setup_slack", "≥ 0 ns", "-2.3", "–", "–", "routed by the OpenROAD flow"
-   "seq_hold_slack", "≥ 0 ns", "0.31", "–", "–", "routed by the OpenROAD flow"
+   "seq_setup_slack", "≥ 0 ns", "0.78", "–", "–", "routed by the OpenROAD flow"
+   "seq_hold_slack", "≥ 0 ns", "0.21", "–", "–", "routed by the OpenROAD flow"
    "seq_route_violations", "≤ 0", "0", "–", "–", "routed by the OpenROAD flow"
    "nf_dsb", "≤ 8 dB", "10.07", "8.892", "11.72", "transistors, extracted core"
    "atten_25m", "≥ 15 dB", "14.57", "–", "–", "model"
-   "running_a1", "≥ 0.3", "0.266", "0.2494", "0.2247", "transistors, extracted core"
-   "running_a2", "≥ 0.63365 ≤ 0.70035", "0.6595", "0.6925", "0.6589", "transistors, extracted core"
+   "running_a1", "≥ 0.3", "0.2655", "0.2503", "0.2225", "transistors, extracted core"
+   "running_a2", "≥ 0.63365 ≤ 0.70035", "0.6596", "0.6926", "0.6595", "transistors, extracted core"
    "test_isolation", "≥ 16 Mohm", "3.475e+04", "4.001e+04", "31.94", "transistors, extracted core"
-   "wake_vcm_final", "≤ 2.5 mV", "0.176", "0.156", "0.6957", "transistors, extracted core"
-   "wake_igm_final", "≤ 0.5 %", "3.857e-05", "7.401e-05", "0.0002249", "transistors, extracted core"
+   "wake_vcm_final", "≤ 2.5 mV", "0.033", "0.165", "0.6302", "transistors, extracted core"
+   "wake_igm_final", "≤ 0.5 %", "0.0001157", "7.401e-05", "0.0001462", "transistors, extracted core"
    "seq_running", "≥ 1", "1", "1", "1", "transistors, extracted core"
    "lodrv_supply", "≤ 2.6 mA", "1.883", "–", "–", "transistors, extracted core"
-   "phdrv_supply", "≤ 0.45 mA", "0.3193", "–", "–", "transistors, extracted core"
+   "phdrv_supply", "≤ 0.45 mA", "0.3189", "–", "–", "transistors, extracted core"
    "gm_cp", "≤ 100 fF", "92.3", "93.59", "94.64", "transistors, extracted core"
    "gm_rout", "≥ 5 kohm", "6.025", "19.44", "2.354", "transistors, extracted core"
    "gm_leak", "≤ 0.4 mS", "0.526", "0.4749", "0.6666", "transistors, extracted core"
@@ -207,11 +207,12 @@ the same CI run.
    "sfbuf_gain", "≥ 0.9", "0.939", "0.949", "0.927", "schematic"
    "sfbuf_settle", "≤ 3 ns", "4.068", "4.107", "2.161", "schematic"
    "sfbuf_headroom", "≥ 150 mV", "599.5", "246", "905.3", "schematic"
-   "phase_gap", "≥ 0 ns", "0.75", "1.37", "0.525", "transistors, extracted core"
+   "phase_gap", "≥ 0 ns", "0.66", "1.115", "0.475", "transistors, extracted core"
 
 Outside CI, each block's shortest bench ran at six crossings of process, supply, temperature
-and passives (``make crossings``). The first table is from the circuit of d035c68, which is
-the circuit of this datasheet; lodrv and clkin, unchanged since, are from e4cfb08.
+and passives (``make crossings``). The first table is from the analog circuit of d035c68, which is
+the analog circuit of this datasheet, with overlap and tmode run again with the sequencer of
+2f83173; lodrv and clkin, unchanged since, are from e4cfb08.
 
 .. csv-table::
    :header: "Bench", "Row", "ss, -40 C, 1.98 V", "ff, 85 C, 1.62 V", "ss, 85 C, 1.62 V", "ff, -40 C, 1.98 V", "ff, 85 C, 1.98 V, R and C high", "ss, -40 C, 1.62 V, R and C low"
@@ -224,13 +225,13 @@ the circuit of this datasheet; lodrv and clkin, unchanged since, are from e4cfb0
    "gm_node", "gm_vcm", "0.003547", "0.0005854", "0.005572", "0.002517", "0.004355", "0.004162"
    "core_reset", "core_zreset", "0.0427", "0.04521", "0.06311", "0.05523", "0.04582", "0.04221"
    "core_reset", "core_settle", "0.001549", "0.005486", "0.04333", "0.001853", "0.005666", "0.001323"
-   "overlap", "phase_gap", "0.69", "0.825", "1.18", "0.515", "0.525", "1.37"
+   "overlap", "phase_gap", "0.59", "0.75", "0.955", "0.465", "0.475", "1.115"
    "sfbuf", "sfbuf_gain", "0.9534", "0.9242", "0.9351", "0.9448", "0.9277", "0.9487"
    "sfbuf", "sfbuf_settle", "4.074", "3.709", "4.167", "2.956", "3.311", "3.181"
    "sfbuf", "sfbuf_headroom", "614.3", "536.4", "401.9", "783.3", "998.5", "194.5"
    "pdown", "pd_current", "0.008832", "0.775", "0.02248", "0.01235", "1.68", "0.008592"
-   "tmode", "a1", "0.3783", "0.3813", "0.3792", "0.3766", "0.3798", "0.3808"
-   "tmode", "a2", "0.6593", "0.6561", "0.6586", "0.6588", "0.658", "0.657"
+   "tmode", "a1", "0.378", "0.3814", "0.3792", "0.3766", "0.3801", "0.3808"
+   "tmode", "a2", "0.6595", "0.656", "0.6587", "0.6588", "0.6578", "0.657"
    "conv", "function_tt", "13.71", "11.38", "7.572", "16.49", "9.021", "11.31"
    "conv", "conv_gain", "13.71", "11.38", "7.572", "16.49", "9.021", "11.31"
    "conv", "gain_drop", "1.356", "0.67", "0.212", "0.914", "0.758", "0.666"
@@ -349,7 +350,7 @@ The model bench (``benches/model.py``) takes its parameters from block simulatio
 same corner and runs the whole circuit's small-signal window on transistors beside it.
 
 The table gives the parameters at tt, each with the block simulation that gives it, and the
-model against the transistors in the same run (the CI run of ae963c4, which gave exactly the figures of ``make records`` on 014a754).
+model against the transistors in the same run (the CI run of 65f58c2, which gave exactly the figures of ``make records`` on 014a754).
 
 .. list-table::
    :header-rows: 1
@@ -400,10 +401,10 @@ The share of the gm current that reaches X through the LO switch, against R_OUT 
      - 5.94 dB
    * - running first pole a1_run
      - 0.2654
-     - 0.2660
+     - 0.2655
    * - running second pole a2_run
      - 0.6605
-     - 0.6595
+     - 0.6596
    * - attenuation at 25 MHz against 1.5625 MHz
      - 14.57 dB
      - not run
@@ -417,7 +418,7 @@ Noise
 -----
 
 The DSB noise figure at 1.5625 MHz IF is an estimate from .noise plus kT/C, because ngspice
-has no periodic noise analysis: 10.07, 8.89 and 11.72 dB at tt, ss_cold and ff_hot in the CI run of ae963c4. The specification's stretch goal of 8 dB is not
+has no periodic noise analysis: 10.07, 8.89 and 11.72 dB at tt, ss_cold and ff_hot in the CI run of 65f58c2. The specification's stretch goal of 8 dB is not
 met.
 
 Open items

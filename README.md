@@ -25,14 +25,16 @@ The [datasheet](doc/datasheet.rst) is the user guide, with the main curves.
 ## Results
 
 Every figure below comes from `signoff run signoff/felspar_mix.toml` in one run of `.ci/run`
-in a fresh clone of commit ae963c4, at the three corners of the specification: tt (1.8 V,
+in a fresh clone of commit 65f58c2, at the three corners of the specification: tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 The sampling core is the extracted layout with its transistor fingers merged, and every other
 block is its schematic; the schematic blocks keep their estimated wire loads. The rows down
 to atten_25m are the specification's (nf_dsb and atten_25m are stretch rows), and the rows
 after them are the project's own design targets. `signoff/pending` lists every row that is
-not met, with its best figure and its attempts. The transistor figures equal those of the
-CI run of 6466ccb, since the circuit has not changed. model_agreement and atten_25m come from
+not met, with its best figure and its attempts. The analog circuit is that of the CI run of
+6466ccb; the sequencer's start period and split sample decode moved the whole circuit's
+figures slightly (gain by at most 0.002 dB, drop by at most 0.009 dB, vcm_settle by at most
+0.4 mV) and the phase gap by 0.05 to 0.26 ns. model_agreement and atten_25m come from
 the real-number model at tt against the transistors' small-signal window in the same bench,
 seq_bench from the sequencer's bench and reset test in Icarus, and the seq slack and
 violation rows from the stock OpenROAD flow at its slow and fast corners. Phase margins come from the
@@ -43,35 +45,35 @@ figure is an estimate from .noise plus kT/C. The table is printed by
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | function_tt | conv.gain_db | ≥ 8 dB | 13.38 | – | – |
-| conv_gain | conv.gain_db | ≥ 8 dB | 13.38 | 9.283 | 13.8 |
+| conv_gain | conv.gain_db | ≥ 8 dB | 13.38 | 9.285 | 13.8 |
 | s11 | s11.s11_db | ≤ -8 dB | -13.11 | -10.41 | -15.64 |
-| gain_drop | conv.drop_db | ≤ 1 dB | 0.922 | 0.315 | 0.634 |
-| vcm_settle | wake.vcm_err_mv | ≤ 10 mV | 0.673 | 5.394 | 0.2425 |
-| igm_settle | wake.igm_err_pct | ≤ 2 % | 0.0001929 | 0.001258 | 0.0001462 |
-| supply_current | power.idd_ma | ≤ 12 mA | 8.833 | – | – |
-| pd_current | pdown.idd_ua | ≤ 5 uA | 0.0162 | 0.008597 | 1.681 |
-| a1 | tmode.a1 | ≥ 0.35625 ≤ 0.39375 | 0.3795 | 0.3803 | 0.381 |
-| a2 | tmode.a2 | ≥ 0.63365 ≤ 0.70035 | 0.6582 | 0.6586 | 0.6561 |
-| a1_mismatch | tmode.a1 | ≥ 0.35625 ≤ 0.39375 | 0.3784 to 0.3823 (10 samples) | – | – |
-| a2_mismatch | tmode.a2 | ≥ 0.63365 ≤ 0.70035 | 0.6563 to 0.6589 (10 samples) | – | – |
+| gain_drop | conv.drop_db | ≤ 1 dB | 0.915 | 0.324 | 0.635 |
+| vcm_settle | wake.vcm_err_mv | ≤ 10 mV | 0.694 | 5 | 0.1852 |
+| igm_settle | wake.igm_err_pct | ≤ 2 % | 0.0001929 | 0.001369 | 8.995e-05 |
+| supply_current | power.idd_ma | ≤ 12 mA | 8.837 | – | – |
+| pd_current | pdown.idd_ua | ≤ 5 uA | 0.01625 | 0.00868 | 1.681 |
+| a1 | tmode.a1 | ≥ 0.35625 ≤ 0.39375 | 0.3794 | 0.3804 | 0.3808 |
+| a2 | tmode.a2 | ≥ 0.63365 ≤ 0.70035 | 0.6583 | 0.6584 | 0.6562 |
+| a1_mismatch | tmode.a1 | ≥ 0.35625 ≤ 0.39375 | 0.3785 to 0.3822 (10 samples) | – | – |
+| a2_mismatch | tmode.a2 | ≥ 0.63365 ≤ 0.70035 | 0.6564 to 0.6589 (10 samples) | – | – |
 | model_agreement | model.gain_err_db | ≤ 1 dB | 0.539 | – | – |
 | match_stability | loop.pm_deg | ≥ 45 deg | 87.97 | 90.78 | 91.83 |
 | bias_loop_stability | loop.pm_bias_deg | ≥ 45 deg | 77.73 | 69.2 | 91.3 |
 | bias_startup | startup.ratio | ≥ 0.98 ≤ 1.02 | 1 | 1 | 1 |
 | seq_bench | seq.failures | ≤ 0 | 0 | – | – |
-| seq_setup_slack | flow.setup_slack_ns | ≥ 0 ns | -2.3 | – | – |
-| seq_hold_slack | flow.hold_slack_ns | ≥ 0 ns | 0.31 | – | – |
+| seq_setup_slack | flow.setup_slack_ns | ≥ 0 ns | 0.78 | – | – |
+| seq_hold_slack | flow.hold_slack_ns | ≥ 0 ns | 0.21 | – | – |
 | seq_route_violations | flow.violations | ≤ 0 | 0 | – | – |
 | nf_dsb | noise.nf_db | ≤ 8 dB | 10.07 | 8.892 | 11.72 |
 | atten_25m | model.atten_db | ≥ 15 dB | 14.57 | – | – |
-| running_a1 | conv.a1_run | ≥ 0.3 | 0.266 | 0.2494 | 0.2247 |
-| running_a2 | conv.a2_run | ≥ 0.63365 ≤ 0.70035 | 0.6595 | 0.6925 | 0.6589 |
+| running_a1 | conv.a1_run | ≥ 0.3 | 0.2655 | 0.2503 | 0.2225 |
+| running_a2 | conv.a2_run | ≥ 0.63365 ≤ 0.70035 | 0.6596 | 0.6926 | 0.6595 |
 | test_isolation | tiso.r_test_mohm | ≥ 16 Mohm | 3.475e+04 | 4.001e+04 | 31.94 |
-| wake_vcm_final | wake.vcm_drift_mv | ≤ 2.5 mV | 0.176 | 0.156 | 0.6957 |
-| wake_igm_final | wake.igm_drift_pct | ≤ 0.5 % | 3.857e-05 | 7.401e-05 | 0.0002249 |
+| wake_vcm_final | wake.vcm_drift_mv | ≤ 2.5 mV | 0.033 | 0.165 | 0.6302 |
+| wake_igm_final | wake.igm_drift_pct | ≤ 0.5 % | 0.0001157 | 7.401e-05 | 0.0001462 |
 | seq_running | wake.seq_running | ≥ 1 | 1 | 1 | 1 |
 | lodrv_supply | power.lodrv_ma | ≤ 2.6 mA | 1.883 | – | – |
-| phdrv_supply | power.phdrv_ma | ≤ 0.45 mA | 0.3193 | – | – |
+| phdrv_supply | power.phdrv_ma | ≤ 0.45 mA | 0.3189 | – | – |
 | gm_cp | gm_node.cp_ff | ≤ 100 fF | 92.3 | 93.59 | 94.64 |
 | gm_rout | gm_node.rout_kohm | ≥ 5 kohm | 6.025 | 19.44 | 2.354 |
 | gm_leak | gm_node.leak_ms | ≤ 0.4 mS | 0.526 | 0.4749 | 0.6666 |
@@ -91,7 +93,7 @@ figure is an estimate from .noise plus kT/C. The table is printed by
 | sfbuf_gain | sfbuf.gain | ≥ 0.9 | 0.939 | 0.949 | 0.927 |
 | sfbuf_settle | sfbuf.settle_ns | ≤ 3 ns | 4.068 | 4.107 | 2.161 |
 | sfbuf_headroom | sfbuf.headroom_mv | ≥ 150 mV | 599.5 | 246 | 905.3 |
-| phase_gap | overlap.gap_ns | ≥ 0 ns | 0.75 | 1.37 | 0.525 |
+| phase_gap | overlap.gap_ns | ≥ 0 ns | 0.66 | 1.115 | 0.475 |
 
 The drawn core's own configuration (`signoff run signoff/felspar_mix_core.toml`, SIGNOFF
 PASS in the same CI run) adds core_a1 and core_a2, core_tmode on the extracted core alone
@@ -126,7 +128,9 @@ current 0.0001, 0.0017 and 0.0002 % from it, at tt, ss_cold and ff_hot, against 
 `scripts/results_table.py --crossings` prints the table. Every block that changed since the
 first crossings ran again on the final circuit of d035c68 (`scripts/crossings.py --benches`
 with gm_node, core_reset, overlap, sfbuf, pdown, tmode and conv, then with tiso, s11, loop
-and startup; folders `build/signoff/<crossing>.sim.<bench>`). A row missed at a crossing that is not
+and startup; folders `build/signoff/<crossing>.sim.<bench>`). overlap and tmode ran again
+with the sequencer of 2f83173 (`scripts/crossings.py --benches overlap tmode`), and their
+rows below come from that run; the other rows keep the sequencer before it. A row missed at a crossing that is not
 missed at a corner is listed in `signoff/pending` (item crossing_misses).
 
 | Bench | Row | ss, -40 C, 1.98 V | ff, 85 C, 1.62 V | ss, 85 C, 1.62 V | ff, -40 C, 1.98 V | ff, 85 C, 1.98 V, R and C high | ss, -40 C, 1.62 V, R and C low |
@@ -139,13 +143,13 @@ missed at a corner is listed in `signoff/pending` (item crossing_misses).
 | gm_node | gm_vcm | 0.003547 | 0.0005854 | 0.005572 | 0.002517 | 0.004355 | 0.004162 |
 | core_reset | core_zreset | 0.0427 | 0.04521 | 0.06311 | 0.05523 | 0.04582 | 0.04221 |
 | core_reset | core_settle | 0.001549 | 0.005486 | 0.04333 | 0.001853 | 0.005666 | 0.001323 |
-| overlap | phase_gap | 0.69 | 0.825 | 1.18 | 0.515 | 0.525 | 1.37 |
+| overlap | phase_gap | 0.59 | 0.75 | 0.955 | 0.465 | 0.475 | 1.115 |
 | sfbuf | sfbuf_gain | 0.9534 | 0.9242 | 0.9351 | 0.9448 | 0.9277 | 0.9487 |
 | sfbuf | sfbuf_settle | 4.074 | 3.709 | 4.167 | 2.956 | 3.311 | 3.181 |
 | sfbuf | sfbuf_headroom | 614.3 | 536.4 | 401.9 | 783.3 | 998.5 | 194.5 |
 | pdown | pd_current | 0.008832 | 0.775 | 0.02248 | 0.01235 | 1.68 | 0.008592 |
-| tmode | a1 | 0.3783 | 0.3813 | 0.3792 | 0.3766 | 0.3798 | 0.3808 |
-| tmode | a2 | 0.6593 | 0.6561 | 0.6586 | 0.6588 | 0.658 | 0.657 |
+| tmode | a1 | 0.378 | 0.3814 | 0.3792 | 0.3766 | 0.3801 | 0.3808 |
+| tmode | a2 | 0.6595 | 0.656 | 0.6587 | 0.6588 | 0.6578 | 0.657 |
 | conv | function_tt | 13.71 | 11.38 | 7.572 | 16.49 | 9.021 | 11.31 |
 | conv | conv_gain | 13.71 | 11.38 | 7.572 | 16.49 | 9.021 | 11.31 |
 | conv | gain_drop | 1.356 | 0.67 | 0.212 | 0.914 | 0.758 | 0.666 |
@@ -291,20 +295,20 @@ CI runs `bash .ci/run`, which installs the Python packages, prints `signoff/pend
 
 ## Run time
 
-The CI run of ae963c4 (`.ci/run` in a fresh clone with an empty HOME, on 8 cores of an
-otherwise quiet machine) took 5 min 14 s of wall time and 21.5 CPU-minutes for the whole
-script, measured with `/usr/bin/time`. The command benches print their own CPU time, and the
-rest is the sum over the builds, the other benches, their corners and mismatch samples, the
-planted faults, the drawn core's configuration and pytest.
+The CI run of 65f58c2 (`.ci/run` in a fresh clone with an empty HOME, on 8 cores of an
+otherwise quiet machine) took 4 min 22 s of wall time and 19.3 CPU-minutes for the whole
+script, measured with the shell's `time`. The command benches print their own CPU time, and
+the rest is the sum over the builds, the other benches, their corners and mismatch samples,
+the planted faults, the drawn core's configuration and pytest.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
 | conv (woken and settled runs) | 6 | 5.1 |
-| wake (woken and reference runs) | 6 | 5.0 |
-| flow (the stock OpenROAD flow on two cores) | 1 | 2.0 |
-| model (block simulations, the transistors' small-signal window, the model in Icarus) | 6 | 1.4 |
-| every other bench, the builds, the faults, the core's configuration and pytest | | 8.0 |
-| all | | 21.5 |
+| wake (woken and reference runs) | 6 | 5.2 |
+| flow (the stock OpenROAD flow on two cores) | 1 | 1.4 |
+| model (block simulations and the transistors' small-signal window; the model in Icarus not counted) | 6 | 1.0 |
+| every other bench, the builds, the faults, the core's configuration and pytest | | 6.6 |
+| all | | 19.3 |
 
 That is well within the 190 CPU-minutes and 30 minutes that CI must keep to on a 2-core
 machine. The co-simulated sequencer's XSPICE devices make ngspice cut its truncation-error
