@@ -93,7 +93,7 @@ rising edge to the next rising edge of the clock.
 
 C_B changes only in H windows. Take the IF output when smp falls, at the end of every other
 L window. The output common mode is about 1.05 V at the typical corner (the wake curve
-below, ``make curves`` on commit d440da4).
+below, ``make curves`` on commit f330d96).
 
 Power-down
 ~~~~~~~~~~
@@ -124,7 +124,7 @@ period only.
 1. Raise en with tmode high.
 2. Force a DC current between tip and tin during the second clock period, the first after
    the start period (5 uA with a 1 MHz clock puts about 50 mV on the output in the tmode
-   run at tt of ``make curves`` on d440da4, when the current flowed in the first period).
+   run at tt of ``make curves`` on f330d96).
 3. Clock the chip at 1 MHz and read ifp - ifn just before each rising clock edge, from the
    end of the third period on.
 4. Fit y_k = (a1 + a2) y_(k-1) - a1 a2 y_(k-2) + c to the differences of nine successive
@@ -286,7 +286,7 @@ core). From ``make band`` (parameters from the model bench at tt on 014a754, s11
 
 .. image:: s11_tt.png
 
-S11 over a wider span, from ``make curves`` on commit d440da4: -13.11 dB at its worst within
+S11 over a wider span, from ``make curves`` on commit f330d96: -13.11 dB at its worst within
 2.3 to 2.5 GHz.
 
 Gain drop against input level
@@ -305,7 +305,7 @@ Wake
 .. image:: wake_tt.png
 
 The output common mode and the transconductor current from enable, from the woken run of the
-wake bench (``make curves`` on commit d440da4).
+wake bench (``make curves`` on commit f330d96).
 
 Test mode
 ~~~~~~~~~
@@ -313,7 +313,7 @@ Test mode
 .. image:: tmode_tt.png
 
 The IF output in test mode with the samples that the fit takes and the fitted recursion,
-from the tmode bench (``make curves`` on commit d440da4).
+from the tmode bench (``make curves`` on commit f330d96).
 
 a1 and a2 against capacitor mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
