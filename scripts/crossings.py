@@ -18,6 +18,10 @@ CROSSINGS = {
     "ff_cold_hv": ("ff_hot", "temp=-40", None, "ff, -40 C, 1.98 V"),
     "ff_rc_high": ("ff_rc_high", None, ("ff", 1.98, 85, "high"), "ff, 85 C, 1.98 V, R and C high"),
     "ss_rc_low": ("ss_rc_low", None, ("ss", 1.62, -40, "low"), "ss, -40 C, 1.62 V, R and C low"),
+    "sf_hot_lv": ("sf_hot_lv", None, ("sf", 1.62, 85, "high"), "sf, 85 C, 1.62 V, R and C high"),
+    "fs_hot_lv": ("fs_hot_lv", None, ("fs", 1.62, 85, "high"), "fs, 85 C, 1.62 V, R and C high"),
+    "sf_cold_hv": ("sf_cold_hv", None, ("sf", 1.98, -40, "low"), "sf, -40 C, 1.98 V, R and C low"),
+    "fs_cold_hv": ("fs_cold_hv", None, ("fs", 1.98, -40, "low"), "fs, -40 C, 1.98 V, R and C low"),
 }
 
 # each block's shortest bench, the whole circuit last

@@ -1,7 +1,7 @@
 """Markdown tables of the README, from the values of signoff runs
 
 With a configuration and the values.csv of one signoff run, it prints every row of the
-configuration at the three corners; a row with no value at a corner shows a dash, and
+configuration at its corners; a row with no value at a corner shows a dash, and
 mismatch rows show the range of their samples. With --crossings and the table.csv that
 scripts/crossings.py writes, it prints every row at each crossing. The README's tables are
 printed by this script and pasted in, with the run named beside them.
@@ -14,9 +14,6 @@ import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ["tt", "ss_cold", "ff_hot"]
-
-
 def rows_of(config):
     """Every [[spec]] row of a configuration and of the files it includes, in their order."""
     data = tomllib.loads(config.read_text())
@@ -24,6 +21,15 @@ def rows_of(config):
     for include in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
         rows += rows_of(Path(include))
     return rows + data.get("spec", [])
+
+
+def corners_of(config):
+    """Every corner of a configuration and of the files it includes, in their order."""
+    data = tomllib.loads(config.read_text())
+    corners = []
+    for include in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
+        corners += corners_of(Path(include))
+    return corners + [corner["name"] for corner in data.get("corner", [])]
 
 
 def benches_of(config):
@@ -96,6 +102,7 @@ def main():
     try:
         found = list(csv.DictReader(options.values.open()))
         rows = rows_of(options.config)
+        corners = corners_of(options.config)
     except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"results_table: {error}")
     if not found or "row" not in found[0]:
@@ -104,14 +111,14 @@ def main():
     benches = benches_of(options.config)
     if options.rst:
         print(".. csv-table::")
-        print("   :header: Row, Limit, " + ", ".join(CORNERS) + ", Source")
+        print("   :header: Row, Limit, " + ", ".join(corners) + ", Source")
         print()
     else:
-        print("| Row | Figure | Limit | " + " | ".join(CORNERS) + " |")
-        print("|---|---|---|" + "---|" * len(CORNERS))
+        print("| Row | Figure | Limit | " + " | ".join(corners) + " |")
+        print("|---|---|---|" + "---|" * len(corners))
     for row in rows:
         cells = []
-        for corner in CORNERS:
+        for corner in corners:
             plain = [float(v["value"]) for v in found if v["row"] == row["name"] and v["where"] == corner]
             samples = [float(v["value"]) for v in found
                        if v["row"] == row["name"] and v["where"].startswith(f"{corner} sample")]
