@@ -26,6 +26,31 @@ def read_wrdata(path, names):
     return {name: (table[:, 2 * index], table[:, 2 * index + 1]) for index, name in enumerate(names)}
 
 
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with one time column and a header of vector names.
+
+    Returns {name: values} for every column, the time column under "time"; each of names must be there.
+    """
+    try:
+        with open(path) as stream:
+            header = stream.readline().split()
+        table = np.loadtxt(path, ndmin=2, skiprows=1)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if not header or header[0] != "time" or len(set(header)) != len(header):
+        raise MeasurementError(f"{path}: the header {' '.join(header)!r} does not name time and its vectors once each")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasurementError(f"{path}: no column {', '.join(missing)}")
+    if table.shape[0] < 2 or table.shape[1] != len(header):
+        raise MeasurementError(f"{path}: {table.shape[1]} columns under a header of {len(header)}, or no rows")
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: a value is not a number")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return {name: table[:, index] for index, name in enumerate(header)}
+
+
 def tone(time, value, freq, start, stop):
     """Complex peak amplitude of the tone at freq over [start, stop].
 
