@@ -1,4 +1,4 @@
-"""Conversion gain from enable, and compression from a settled start"""
+"""Conversion gain from enable, and compression after a level step"""
 
 import os
 import sys
@@ -10,6 +10,15 @@ from felspar import conv  # noqa: E402
 from felspar.measure import MeasurementError  # noqa: E402
 from felspar.runs import run_all, write_deck  # noqa: E402
 
+# Stages probed at -20 dBm, each a differential pair of nets: (name, plus, minus)
+PROBES = [
+    ("a_out", "xdut.xrails.xgm.ap", "xdut.xrails.xgm.an"),
+    ("b_gate", "xdut.xrails.xgm.gp", "xdut.xrails.xgm.gn"),
+    ("gm", "xdut.xrails.gmp", "xdut.xrails.gmn"),
+    ("x", "xdut.xrails.xcore.xp", "xdut.xrails.xcore.xn"),
+]
+VCM = "xdut.xrails.vcm"
+
 DECK = """felspar-mix conversion gain, {title}
 
 * -40 dBm available from the 100 ohm source is 8.94 mV peak EMF, -20 dBm is 89.4 mV
@@ -17,14 +26,15 @@ DECK = """felspar-mix conversion gain, {title}
 
 * supply and controls
 vsup vdd 0 {{vdd}}
-ven en_src 0 {enable}
+ven en_src 0 pwl(0 0 100p {{vdd}})
 ren en_src en 1k
 vtm tm_src 0 0
 rtm tm_src tmode 1k
 
-* RF tones in series with the source
-xrf rf_a rfn rf_source emf={{{first}}}
-vtone4 rfp rf_b sin(0 {{{others}}} 2.40625e9)
+* RF tones in series with the source, and the level step of the first
+xrf rf_a rfn rf_source emf={{emf_small}}
+vstep rfp rf_c {step}
+vtone4 rf_c rf_b sin(0 {{{others}}} 2.40625e9)
 vtone8 rf_b rf_a sin(0 {{{others}}} 2.4125e9)
 
 * LO at 2.4 GHz and clock at LO/24, edges 30 ps and 100 ps
@@ -47,35 +57,59 @@ xsn ifn holdn smp vdd 0 if_sampler
 .option klu reltol=3e-3 vntol=1e-5 abstol=1e-10
 .control
 set xtrtol=7
-save v(rfp) v(rfn) v(holdp) v(holdn) v(smp)
-tran 5p {stop} 0 20p
+save v(rfp) v(rfn) v(holdp) v(holdn) v(smp){saves}
+tran 5p {stop} {keep} 20p
 wrdata conv.dat v(rfp)-v(rfn) v(holdp)-v(holdn) v(smp)
-.endc
+{probes}.endc
 .end
 """
 
 
-def woken_deck(folder, others):
-    """The run that starts in power-down, with the two other small tones at others."""
+def probe_lines():
+    """The probed stages, X's common mode and both sources of the tone, into probes.dat."""
+    x_plus, x_minus = dict((name, (plus, minus)) for name, plus, minus in PROBES)["x"]
+    lines = [f"let {name} = v({plus})-v({minus})" for name, plus, minus in PROBES]
+    lines += [f"let x_cm = (v({x_plus})+v({x_minus}))/2-v({VCM})",
+              "let tone_emf = v(xrf.sp)-v(xrf.sn)",
+              "let step_emf = v(rfp)-v(rf_c)",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"wrdata probes.dat {' '.join(name for name, _, _ in PROBES)} x_cm tone_emf step_emf"]
+    return "".join(line + "\n" for line in lines)
+
+
+def woken_deck(folder, others, step=False):
+    """The run from power-down with the small tones, the two others at others.
+
+    Without step it stops after the small-signal window. With step the 1.5625 MHz tone rises to
+    -20 dBm after that window, and the run keeps only what follows 20 ns before the window.
+    """
+    if not step:
+        return write_deck(folder, "woken", DECK.format(
+            title="small tones from enable", others=others, step="0", saves="", probes="", keep="0",
+            stop=f"{conv.SMALL_START + conv.WINDOW + 1e-9:.6g}"))
+
+    # step source in phase with the small tone from its delay
+    delay = f"{conv.STEP:.12g}"
+    phase = round((360 * conv.RF * float(delay) + 180) % 360 - 180, 5) + 0.0
+    nets = [VCM, "xrf.sp", "xrf.sn", "rf_c"] + [net for _, plus, minus in PROBES for net in (plus, minus)]
     return write_deck(folder, "woken", DECK.format(
-        title="small tones from enable", enable="pwl(0 0 100p {vdd})", first="emf_small", others=others,
-        stop=f"{conv.SMALL_START + conv.WINDOW + 1e-9:.6g}"))
+        title="small tones from enable, then -20 dBm", others=others,
+        step=f"sin(0 {{emf_large-emf_small}} {conv.RF:.10g} {delay} 0 {phase:.5f})",
+        saves="".join(f" v({net})" for net in nets), probes=probe_lines(),
+        keep=f"{conv.SMALL_START - 20e-9:.6g}", stop=f"{conv.STEP_STOP:.6g}"))
 
 
 def main(mode):
     folder = Path(os.environ["SIGNOFF_DIR"])
 
-    # Without the other tones, the woken run alone shows what they do to the gain.
+    # Without the other tones, the small-signal window alone shows what they do to the gain.
     if mode == "single":
         run_all([woken_deck(folder, "0")], "conv")
         conv.single(folder)
         return
 
-    # The settled run starts enabled from its operating point with the -20 dBm tone alone.
-    settled = write_deck(folder, "settled", DECK.format(
-        title="-20 dBm from a settled start", enable="{vdd}", first="emf_large", others="0",
-        stop=f"{conv.LARGE_START + conv.WINDOW + 1e-9:.6g}"))
-    run_all([woken_deck(folder, "emf_small"), settled], "conv")
+    run_all([woken_deck(folder, "emf_small", step=True)], "conv")
     conv.main(folder)
 
 

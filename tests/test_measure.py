@@ -6,7 +6,7 @@ import pytest
 from felspar import conv, tmode
 from felspar.shape import response
 from felspar.measure import (MeasurementError, bin_amplitude, gain_db, held_samples, iir_coefficients,
-                             read_wrdata, tone)
+                             read_table, read_wrdata, tone)
 
 CASES = "tests/cases"
 
@@ -153,12 +153,47 @@ def write_run(path, rf_tones, if_tones, stop, drift=0.0):
     np.savetxt(path, np.column_stack([time, rf, time, held, time, strobe]), fmt="%.9e")
 
 
-def write_conv(folder, rf_amplitude, if_amplitudes, shape=(0.30, 0.667), drift=0.0):
-    """Both runs of conv: three small tones through a known filter shape, then one large tone."""
+def step_level(time, before, first, second):
+    """A level that steps from before to first at the level step and to second between the large windows."""
+    boundary = conv.LARGE_STARTS[1] - 0.5 / conv.SAMPLE_RATE
+    return np.where(time < conv.STEP, before, np.where(time < boundary, first, second))
+
+
+def write_conv(folder, rf_amplitude, gains, shape=(0.30, 0.667), drift=0.0, phase_error=0.0):
+    """The run from enable: three small tones through a known filter shape, then the first tone ten
+    times larger from the step, with the gains (small, first large window, second large window).
+    The probe file beside it carries known stage swings, X's common mode and the two sources."""
+    run = folder / "woken"
+    run.mkdir(parents=True, exist_ok=True)
+    time = np.arange(conv.SMALL_START - 10e-9, conv.STEP_STOP, 5e-12)
+    after = np.clip(time - conv.STEP, 0, None)
+    tone_emf = rf_amplitude * np.sin(2 * np.pi * conv.RF * time)
+    step_emf = np.where(time >= conv.STEP, 9 * rf_amplitude * np.sin(2 * np.pi * conv.RF * after + phase_error), 0.0)
+
+    # RF and held output
+    rf = tone_emf + step_emf + sum(rf_amplitude * np.sin(2 * np.pi * conv.TONES[k] * time) for k in (4, 8))
+    strobe = np.where((time % 20e-9) < 5e-9, 1.8, 0.0)
+    moment = np.floor(time / 20e-9) * 20e-9
     relative = {k: response(k * 50e6 / 32, *shape) / response(50e6 / 32, *shape) for k in conv.TONES}
-    write_run(folder / "woken/conv.dat", {k: rf_amplitude for k in conv.TONES},
-              {k: if_amplitudes[0] * relative[k] for k in conv.TONES}, 1.7e-6, drift)
-    write_run(folder / "settled/conv.dat", {1: 10 * rf_amplitude}, {1: 10 * if_amplitudes[1]}, 0.95e-6, drift)
+    held = 0.3 + drift * moment
+    held = held + step_level(moment, *(np.array(gains) * rf_amplitude * (1, 10, 10))) * np.cos(
+        2 * np.pi * 50e6 / 32 * moment)
+    for k in (4, 8):
+        held = held + gains[0] * rf_amplitude * relative[k] * np.cos(2 * np.pi * k * 50e6 / 32 * moment)
+    np.savetxt(run / "conv.dat", np.column_stack([time, rf, time, held, time, strobe]), fmt="%.9e")
+
+    # stages at the carrier, X at the IF as well, and X's common mode with a spike just after the step
+    carrier = np.sin(2 * np.pi * conv.RF * time + 0.4)
+    stages = {"a_out": step_level(time, 0.02, 0.15, 0.16) * carrier,
+              "b_gate": step_level(time, 0.01, 0.07, 0.08) * carrier,
+              "gm": step_level(time, 0.005, 0.04, 0.05) * carrier,
+              "x": 0.003 * carrier + step_level(time, 0.02, 0.2, 0.25) * np.cos(2 * np.pi * conv.IF * time)}
+    x_cm = 0.002 * np.sin(2 * np.pi * conv.LO * time)
+    x_cm = x_cm + 0.2 * np.exp(-((time - conv.STEP - 20e-9) / 2e-9) ** 2)
+    x_cm = x_cm + 0.035 * np.exp(-((time - 2.0e-6) / 5e-9) ** 2)
+    columns = {"time": time, **stages, "x_cm": x_cm, "tone_emf": tone_emf, "step_emf": step_emf}
+    np.savetxt(run / "probes.dat", np.column_stack(list(columns.values())), fmt="%.9e",
+               header=" ".join(columns), comments="")
 
 
 def conv_figures(folder, capsys):
@@ -167,28 +202,75 @@ def conv_figures(folder, capsys):
             (line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))}
 
 
-def test_conv_main_prints_gain_drop_and_shape(tmp_path, capsys):
-    write_conv(tmp_path, 4e-3, (12e-3, 9e-3))
+@pytest.mark.parametrize("first, second", [(2.4, 2.7), (2.7, 2.4)])
+def test_conv_main_prints_gain_drop_and_shape(tmp_path, capsys, first, second):
+    write_conv(tmp_path, 4e-3, (3.0, first, second))
     printed = conv_figures(tmp_path, capsys)
     assert printed["gain_db"] == pytest.approx(20 * np.log10(3.0), abs=0.02)
-    assert printed["drop_db"] == pytest.approx(20 * np.log10(12 / 9), abs=0.03)
+    assert printed["rf_large_first_mv"] == pytest.approx(40, rel=0.01)
+    assert printed["rf_large_mv"] == pytest.approx(40, rel=0.01)
+    assert printed["gain_large_first_db"] == pytest.approx(20 * np.log10(first), abs=0.02)
+    assert printed["gain_large_db"] == pytest.approx(20 * np.log10(second), abs=0.02)
+    assert printed["drop_first_db"] == pytest.approx(20 * np.log10(3.0 / first), abs=0.03)
+    assert printed["drop_db"] == pytest.approx(20 * np.log10(3.0 / second), abs=0.03)
     assert printed["a1_run"] == pytest.approx(0.30, abs=0.01)
     assert printed["a2_run"] == pytest.approx(0.667, abs=0.01)
-    assert printed["resid_small_mv"] < 0.01
-    assert printed["resid_large_mv"] < 0.01
+    for name in ("resid_small_mv", "resid_large_first_mv", "resid_large_mv"):
+        assert printed[name] < 0.01
+
+
+def test_conv_main_prints_the_step_and_the_stages(tmp_path, capsys):
+    write_conv(tmp_path, 4e-3, (3.0, 2.4, 2.7))
+    printed = conv_figures(tmp_path, capsys)
+    assert printed["step_phase_deg"] == pytest.approx(0.0, abs=0.01)
+    assert printed["emf_large_mv"] == pytest.approx(40, rel=0.01)
+    assert printed["swing_a_out_mv"] == pytest.approx(160, rel=0.01)
+    assert printed["swing_b_gate_mv"] == pytest.approx(80, rel=0.01)
+    assert printed["swing_gm_mv"] == pytest.approx(50, rel=0.01)
+    assert printed["swing_x_mv"] == pytest.approx(3, rel=0.02)
+    assert printed["swing_x_if_mv"] == pytest.approx(250, rel=0.01)
+    assert printed["x_cm_small_mv"] == pytest.approx(2, rel=0.01)
+    assert printed["x_cm_large_mv"] == pytest.approx(37, rel=0.01)
+
+
+def test_conv_main_refuses_a_step_out_of_phase(tmp_path, capsys):
+    write_conv(tmp_path, 4e-3, (3.0, 2.4, 2.7), phase_error=np.radians(2.0))
+    with pytest.raises(MeasurementError):
+        conv.main(tmp_path)
+    assert "step_phase_deg = 2.0" in capsys.readouterr().out
 
 
 def test_conv_main_shows_a_drifting_window(tmp_path, capsys):
     # 160 mV/us over the 0.64 us window leaves tens of mV around a sine fit
-    write_conv(tmp_path, 4e-3, (12e-3, 9e-3), drift=0.16e6)
+    write_conv(tmp_path, 4e-3, (3.0, 2.4, 2.7), drift=0.16e6)
     printed = conv_figures(tmp_path, capsys)
-    assert printed["resid_large_mv"] > 10
-    assert printed["resid_small_mv"] > 10
+    for name in ("resid_small_mv", "resid_large_first_mv", "resid_large_mv"):
+        assert printed[name] > 10
 
 
 def test_conv_main_fails_without_data(tmp_path):
     with pytest.raises(MeasurementError):
         conv.main(tmp_path)
+
+
+def test_conv_main_needs_the_probes(tmp_path):
+    write_conv(tmp_path, 4e-3, (3.0, 2.4, 2.7))
+    (tmp_path / "woken/probes.dat").unlink()
+    with pytest.raises(MeasurementError):
+        conv.main(tmp_path)
+
+
+def test_read_table_refuses_missing_and_garbled(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_table(tmp_path / "absent.dat", ["time"])
+    with pytest.raises(MeasurementError):
+        read_table(f"{CASES}/conv_probes_garbled.dat", ["time", "x_cm"])
+    with pytest.raises(MeasurementError):
+        read_table(f"{CASES}/conv_probes_no_header.dat", ["time", "x_cm"])
+    table = read_table(f"{CASES}/conv_probes_short.dat", ["time", "x_cm"])
+    assert table["x_cm"] == pytest.approx([2e-3, 3e-3])
+    with pytest.raises(MeasurementError):
+        read_table(f"{CASES}/conv_probes_short.dat", ["time", "x_cm", "step_emf"])
 
 
 # tmode figures
