@@ -9,17 +9,16 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from .conv import LARGE_START, SAMPLES, SMALL_START, window_gain
+from .conv import LARGE_STARTS, SAMPLES, SMALL_START, window_gain
 from .measure import held_samples, read_wrdata
 
 
 def main(folder, output):
-    runs = {name: read_wrdata(Path(folder) / name / "conv.dat", ["rf", "held", "smp"]) for name in ("woken", "settled")}
+    trace = read_wrdata(Path(folder) / "woken" / "conv.dat", ["rf", "held", "smp"])
     figure, (samples_axis, spectrum_axis) = plt.subplots(1, 2, figsize=(8, 3), dpi=80)
 
-    # held samples of both windows
-    for name, start, label in (("woken", SMALL_START, "-40 dBm"), ("settled", LARGE_START, "-20 dBm")):
-        trace = runs[name]
+    # held samples of the small window and of the later -20 dBm window
+    for start, label in ((SMALL_START, "-40 dBm"), (LARGE_STARTS[1], "-20 dBm")):
         held_time, held = trace["held"]
         strobe_time, strobe = trace["smp"]
         gain, _, _ = window_gain(trace, start)

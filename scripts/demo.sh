@@ -14,7 +14,7 @@ python3 -m felspar.records if_response model/parameters_tt.txt --points 15 --rec
 echo "demo: the model's IF response is in build/demo/model_if_response.png; the transistors follow"
 
 # run the whole circuit in the background and report while it runs
-echo "demo: simulating the whole circuit at tt, 1.64 us from enable beside 0.88 us from a settled start, one core each (about 2 minutes on 8 cores)"
+echo "demo: simulating the whole circuit at tt for 2.98 us from enable, the last 1.34 us at -20 dBm, on one core"
 signoff sim signoff/felspar_mix.toml conv --corner tt > "$log" 2>&1 &
 job=$!
 start=$SECONDS
@@ -34,5 +34,5 @@ if ! grep -q '^gain_db = ' "$run/command.log" 2>/dev/null; then
     echo "demo: the conv simulation failed (signoff sim exit status $status), see the logs under $run" >&2
     exit 1
 fi
-grep -E '^(gain_db|gain_large_db|drop_db|a1_run|a2_run) = ' "$run/command.log" | sed 's/^/demo: /'
+grep -E '^(gain_db|gain_large_db|drop_first_db|drop_db|a1_run|a2_run) = ' "$run/command.log" | sed 's/^/demo: /'
 python3 -m felspar.plot "$run" doc/conv_tt.png
