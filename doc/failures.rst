@@ -470,3 +470,18 @@ constraint gives that spread back. The first CI run of the new sequencer (2f8317
 read core_a1 0.365 at tt, because core_tmode, which drives the core's phases itself, still
 put the test charge in the first period while the shared fit read one period later; its
 phases now keep the same start period (0.3816 at tt again).
+
+Gain drop read from a start far from the switching steady state
+---------------------------------------------------------------
+conv took its -20 dBm window from a run enabled from its operating point with every phase
+low, 0.24 us after the tone started. That start is far from the switching steady state, and
+at slow corners its window had not settled. conv now makes one run from enable. The
+small-signal window is as before, and the 1.5625 MHz tone then steps to -20 dBm on the first
+whole RF period after it (1.6402 us), through a second source in phase with the first. Two
+windows of 32 samples follow from 60 ns after the step, and gain_drop judges the later one.
+On f489ac7 (``signoff sim signoff/felspar_mix.toml conv``) the drop reads 1.108 and 1.117 dB
+in the two windows at tt and 1.391 and 2.275 dB at ss_cold, against 0.915 and 0.324 dB from
+the settled start in the CI run of 65f58c2, so gain_drop is missed at both corners. At
+ss_cold the later window is still moving, with 16.1 mV left around the fit of a 126 mV tone,
+and the common mode of X falls up to 449 mV below vcm after the step against 62 mV before it.
+The one run takes 1.4 CPU-minutes at tt, against 1.7 for the two runs that it replaces.
