@@ -1,9 +1,8 @@
-felspar-mix gm output node, C_p, r_out, header margin and bias
+felspar-mix gm output node, C_p, r_out, saturation margins and bias
 .include stimulus.inc
 
 * supplies and controls
 vsup vdd 0 {vdd}
-vcopy vdd_copy 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en 1k
 voff off_src 0 0
@@ -18,8 +17,8 @@ lbn plane_n rfn 1n
 rfloat sn 0 1e9
 
 * transconductor, bias and the core with every LO gate open
-xgm vdd 0 en gm_off rfp rfn gmp gmn vbp vcasp vcasn gm
-xcm vdd 0 en vbp vcasp vcasn vcm cmgen
+xgm vdd 0 en gm_off rfp rfn gmp gmn vbp vcasp vcasn vbb vba gm
+xcm vdd 0 en vbp vcasp vcasn vcm vbb vba cmgen
 xcore vdd 0 gmp gmn vcm 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 vdd 0 0 vdd tip tin bp bn core
 rbp bp vcm 1g
 rbn bn vcm 1g
@@ -30,42 +29,87 @@ xpads tip tin idle_pads
 * test current into gmp
 iprobe 0 gmp dc 0 ac 1
 
-* header copies at the working V_DS of A and of each B half, and one at V_DS = V_SG
-xha_work da_work vbp vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=0.5 W=900 nf=90 ad=130.5 as=131.95 pd=926.1 ps=936.39 nrd=0.0004 nrs=0.0004 sa=0 sb=0 sd=0
-xha_ideal da_ideal vbp vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=0.5 W=900 nf=90 ad=130.5 as=131.95 pd=926.1 ps=936.39 nrd=0.0004 nrs=0.0004 sa=0 sb=0 sd=0
-xhb_work db_work vbp vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=0.5 W=360 nf=36 ad=52.2 as=53.65 pd=370.44 ps=380.73 nrd=0.0008 nrs=0.0008 sa=0 sb=0 sd=0
-xhb_ideal db_ideal vbp vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=0.5 W=360 nf=36 ad=52.2 as=53.65 pd=370.44 ps=380.73 nrd=0.0008 nrs=0.0008 sa=0 sb=0 sd=0
-xhc_work dc_work vbp vdd_copy vdd_copy sky130_fd_pr__pfet_01v8 L=0.5 W=360 nf=36 ad=52.2 as=53.65 pd=370.44 ps=380.73 nrd=0.0008 nrs=0.0008 sa=0 sb=0 sd=0
-ea_work da_work 0 xgm.vra 0 1
-ea_ideal da_ideal 0 vbp 0 1
-eb_work db_work 0 xgm.vrbp 0 1
-ec_work dc_work 0 xgm.vrbn 0 1
-eb_ideal db_ideal 0 vbp 0 1
-
 .control
 set num_threads=1
 op
 
-* bias figures
-let vdd_op = v(vdd)
-let margin_a = (vdd_op - v(xgm.vra)) - @m.xha_work.msky130_fd_pr__pfet_01v8[vdsat]
-let margin_bp = (vdd_op - v(xgm.vrbp)) - @m.xhb_work.msky130_fd_pr__pfet_01v8[vdsat]
-let margin_bn = (vdd_op - v(xgm.vrbn)) - @m.xhc_work.msky130_fd_pr__pfet_01v8[vdsat]
-let margin_b = (margin_bp lt margin_bn) ? margin_bp : margin_bn
-let hdr_margin_mv = 1000 * ((margin_a lt margin_b) ? margin_a : margin_b)
-let err_a = abs(i(ea_work) / i(ea_ideal) - 1)
-let err_bp = abs(i(eb_work) / i(eb_ideal) - 1)
-let err_bn = abs(i(ec_work) / i(eb_ideal) - 1)
-let err_b = (err_bp gt err_bn) ? err_bp : err_bn
-let istack_err_pct = 100 * ((err_a gt err_b) ? err_a : err_b)
+* saturation margin of every input, cascode and header of A and B, both sides
+let sat_margin = 1e3
+set sat_device = none
+foreach dev xmanp xmann xmbnp xmbnn xmbncp xmbncn
+  let margin = abs(@m.xgm.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xgm.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  if margin lt sat_margin
+    let sat_margin = margin
+    set sat_device = $dev
+  end
+end
+foreach dev xmapp xmapn
+  let margin = abs(@m.xgm.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xgm.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  if margin lt sat_margin
+    let sat_margin = margin
+    set sat_device = $dev
+  end
+end
+foreach dev xmhap xmhan xmbpp xmbpn xmbpcp xmbpcn
+  let margin = abs(@m.xgm.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xgm.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
+  if margin lt sat_margin
+    let sat_margin = margin
+    set sat_device = $dev
+  end
+end
+let sat_margin_mv = 1000 * sat_margin
+echo "sat_margin_mv = $&sat_margin_mv"
+echo "least saturated device: $sat_device"
+
+* largest V_DS over the footers and B's power switches
+let switch_vds = 0
+foreach dev xmfap xmfan xmfbp xmfbn
+  let vds_now = abs(@m.xgm.{$dev}.msky130_fd_pr__nfet_01v8[vds])
+  if vds_now gt switch_vds
+    let switch_vds = vds_now
+  end
+end
+foreach dev xmhbp xmhbn
+  let vds_now = abs(@m.xgm.{$dev}.msky130_fd_pr__pfet_01v8_hvt[vds])
+  if vds_now gt switch_vds
+    let switch_vds = vds_now
+  end
+end
+let switch_vds_mv = 1000 * switch_vds
+echo "switch_vds_mv = $&switch_vds_mv"
+
+* stack currents against what each reference sets: B's N input against the unit of the
+* constant-g_m core scaled by width, A's header against the vbp diode scaled by width
+let unit = @m.xcm.xmqn1.msky130_fd_pr__nfet_01v8_lvt[id] / @m.xcm.xmqn1.msky130_fd_pr__nfet_01v8_lvt[w]
+let diode = @m.xcm.xmp1.msky130_fd_pr__pfet_01v8[id] / @m.xcm.xmp1.msky130_fd_pr__pfet_01v8[w]
+let err_b = 0
+foreach dev xmbnp xmbnn
+  let err_now = abs(@m.xgm.{$dev}.msky130_fd_pr__nfet_01v8_lvt[id] / (unit * @m.xgm.{$dev}.msky130_fd_pr__nfet_01v8_lvt[w]) - 1)
+  if err_now gt err_b
+    let err_b = err_now
+  end
+end
+let err_a = 0
+foreach dev xmhap xmhan
+  let err_now = abs(@m.xgm.{$dev}.msky130_fd_pr__pfet_01v8[id] / (diode * @m.xgm.{$dev}.msky130_fd_pr__pfet_01v8[w]) - 1)
+  if err_now gt err_a
+    let err_a = err_now
+  end
+end
+let istack_b_pct = 100 * err_b
+let istack_a_pct = 100 * err_a
+let istack_err_pct = (istack_a_pct gt istack_b_pct) ? istack_a_pct : istack_b_pct
+echo "istack_b_pct = $&istack_b_pct"
+echo "istack_a_pct = $&istack_a_pct"
+echo "istack_err_pct = $&istack_err_pct"
+
+* bias currents of one side, supply and the common-mode distance
+let ib_ma = 1000 * abs(@m.xgm.xmbnp.msky130_fd_pr__nfet_01v8_lvt[id])
+let ia_ma = 1000 * abs(@m.xgm.xmhap.msky130_fd_pr__pfet_01v8[id])
 let idd_ma = -1000 * i(vsup)
 let vcm_err_mv = 1000 * abs(v(vcm) - (v(gmp) + v(gmn)) / 2)
-echo "hdr_margin_mv = $&hdr_margin_mv"
-let hdr_a_mv = 1000 * margin_a
-let hdr_b_mv = 1000 * margin_b
-echo "hdr_a_mv = $&hdr_a_mv"
-echo "hdr_b_mv = $&hdr_b_mv"
-echo "istack_err_pct = $&istack_err_pct"
+echo "ib_ma = $&ib_ma"
+echo "ia_ma = $&ia_ma"
 echo "idd_ma = $&idd_ma"
 echo "vcm_err_mv = $&vcm_err_mv"
 
