@@ -98,9 +98,9 @@ below, ``make curves`` on commit f330d96).
 Power-down
 ~~~~~~~~~~
 
-With en low the headers and footers of every stage are off, the LO and the clock are gated
-at their first gates, and the sequencer is held in reset with every switch open. The LO and
-the clock may keep running. The supply current is then at most 1.7 uA, at ff_hot (CI run of 65f58c2).
+With en low the headers, power switches and footers of every stage are off, the LO and the
+clock are gated at their first gates, and the sequencer is held in reset with every switch
+open. The LO and the clock may keep running. The supply current is then at most 1.7 uA, at ff_hot (CI run of 65f58c2).
 
 Wake
 ~~~~
@@ -116,10 +116,10 @@ Test mode
 ~~~~~~~~~
 
 Test mode recovers a1 and a2 on a low-speed tester, with no trim. Hold en and tmode high and
-the LO pins static. The transconductor's stage A is then off, stage B's cascodes, headers and
-footers are off, its self-bias resistor is open, the LO is held on one phase, and the test
-switches connect tip and tin to the gm nodes for the first clock period after the start
-period only.
+the LO pins static. The transconductor's stage A is then off, stage B's cascodes, power
+switches and footers are off, its P gates are pulled to the supply, its self-bias resistor is
+open, the LO is held on one phase, and the test switches connect tip and tin to the gm nodes
+for the first clock period after the start period only.
 
 1. Raise en with tmode high.
 2. Force a DC current between tip and tin during the second clock period, the first after

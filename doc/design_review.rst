@@ -34,8 +34,8 @@ First review
    * - Standard-Vt inverters do not fit under a header at ss_cold.
      - blocker
      - A, B and the replica use LVT devices.
-     - ``gm_node`` prints the header margin and the stack current at every corner
-       (``gm_header_margin``, ``gm_stack_current``).
+     - ``gm_node`` prints the saturation margin and the stack current at every corner
+       (``gm_sat_margin``, ``gm_stack_current``).
    * - Off headers leak 15 to 30 uA at ff_hot.
      - blocker
      - NMOS footers under every stack, replica and follower; high-Vt PMOS in the drivers.
@@ -155,9 +155,10 @@ failing case, its severity, the fix and the row or run that covers it. Open case
    * - The stacks do not fit under B's header at ss_cold (-26.5 mV of margin, 23.7 % of
        current error).
      - major
-     - Open. Three resizes were tried; each cost gain or broke the wake. The headers at
-       L = 0.5 um for the wake raise the current error to 9.3 % at tt.
-     - ``gm_node`` (``gm_header_margin``, ``gm_stack_current``).
+     - Three resizes were tried, and each cost gain or broke the wake. B's gates are now
+       biased apart and its header is a power switch (review of the corners below). A's
+       header current is still 9.3 % from its reference at tt.
+     - ``gm_node`` (``gm_sat_margin``, ``gm_stack_current``).
    * - The LVT NMOS rotation switches are weak above 0.7 V at ss, -40 C (1.09 % left after
        3.5 ns).
      - major
@@ -237,3 +238,34 @@ failing case, its severity, the fix and the row or run that covers it. Open case
        switch open.
      - ``flow`` (``seq_setup_slack``, ``seq_hold_slack``), ``seq`` (every phase rule at d of
        0.3 and 1.5 ns) and ``overlap`` (``phase_gap``).
+
+Review of the corners
+---------------------
+
+The circuit with the core extracted was run over more points of the specification's range,
+skewed process included. The cases below are those of the transconductor and its bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B's P input is in triode at every corner (-156 mV at tt, -286 mV at fs, 85 C, 1.62 V),
+       its cascode at fs there and its header at ss there. With one gate for both inputs the
+       stack needs about 1.685 V at ss_cold.
+     - blocker
+     - B's P and N gates are AC-coupled apart. The P input is the current source on vbb and
+       the header a power switch. A's P gate is biased apart as well, so that A's header
+       keeps its V_DS at 1.62 V.
+     - ``gm_node`` (``gm_sat_margin``, ``gm_switch_vds``) at every corner; the map over the
+       range and the -20 dBm peaks in the README.
+   * - The bias holds the wrong device. The constant-g_m core is standard-Vt NMOS while B is
+       LVT, and a resistor-referenced g_m carries R_S C_R, about 4.5 dB over the passives.
+     - major
+     - B's current comes from a constant-g_m core whose unit is a copy of B's N half. The
+       passives' share stays open until the reference follows f C.
+     - ``gm_node`` (``gm_stack_current``), ``startup``, ``wake``; the map of G_m/C_R in the
+       README.

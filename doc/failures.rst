@@ -470,3 +470,71 @@ constraint gives that spread back. The first CI run of the new sequencer (2f8317
 read core_a1 0.365 at tt, because core_tmode, which drives the core's phases itself, still
 put the test charge in the first period while the shared fit read one period later; its
 phases now keep the same start period (0.3816 at tt again).
+
+Stage B's P input in triode at 1.62 V
+-------------------------------------
+A map of the transconductor over thirteen points of the range (process, temperature, supply
+and passives, on 345e4f2) found B's P input in triode at ten of them, by -156 mV at tt and
+-481 mV at ff_hot, and B's header at -62 mV at ss, -40 C, 1.62 V, R and C low. With one gate
+for both inputs, V_GS,n + V_SG,p and the header's V_Dsat must fit in the supply, which needs
+about 1.69 V at ss_cold. B's P and N gates are now AC-coupled apart. The P input is the current
+source, its gate on vbb, and the header is a power switch. Stage A had the same sum and kept
+only 20 mV on its header at ss_cold, so A's P gate is AC-coupled too and biased from vba.
+gm_node now gives 66 to 165 mV of margin over the same points (``signoff sim`` of gm_node on
+d5e6a0b).
+
+Constant-g_m core out of balance at fast corners
+------------------------------------------------
+In the first core the P mirror was a pair of copies of B's P input with L 0.15 um cascodes,
+and vbb was its diode. The diode side's cascodes sat 0.55 V higher than the unit's, and the
+short devices moved with their drains: the branches carried 129 and 117 uA at ff, -40 C,
+1.98 V, R and C low, and the unit's g_m differed by 2.8 dB between ss and ff at the same R.
+The core's mirror is now an LVT pair at L 2 um with no cascodes, the K side's N cascode is at
+L 0.5 um, and vbb comes from a separate copy of B's half that carries the unit's current. The
+branches then agree within 2.5 % and the unit's g_m within 1.0 dB between ss and ff at the
+same R (operating points of gm and cmgen at tt, ss_cold, ff_hot, ss, -40 C, 1.62 V, R and C
+low and ff, -40 C, 1.98 V, R and C low).
+
+Bias stuck on a slow supply ramp
+--------------------------------
+startup read 0.688 at ss_cold when vcasn's diode was fed from a copy of B's P input on vbb.
+On the 20 us ramp vcasn stayed at 0.44 V, the core's N cascodes stayed off, the unit's gate
+rose to 1.54 V, and the start-up circuit, which senses that gate, took the core for running.
+With the generators on vbb the operating point also failed at ss_cold, and gm_node took a
+transient one in which R_B had not settled (vcm 5.3 mV from B's output). vcasn and vcasp now
+run from the vbp reference alone, which has its own start-up, so nothing in them waits for
+the core. startup reads 1 at tt, ss_cold and ff_hot, and gm_node finds its operating point at
+all thirteen points.
+
+Wake held up by the P gate bias
+-------------------------------
+The first conv run of the rebuilt transconductor gave 2.67 dB from enable at tt, against
+12.7 dB in the settled run. A hand transient of gm and cmgen at ss_cold showed why: A's P
+gate stayed at 1.2 V for 1 us behind an NMOS pass gate that did not conduct at that level,
+A's output took 2 us, and B's N gate then recovered through R_B, whose time constant is
+5.4 us, once the wake bypass had opened. The P gate resistors are now bypassed together with
+R_B for the first 0.45 us after enable, by LVT transmission gates, and the pass gates of vbb
+and vba are LVT as well. Every bias node of that transient is settled at 0.6 us, and conv
+gives 13.0 dB from enable at tt (``signoff sim`` of conv on d5e6a0b).
+
+Test-mode isolation through B's P stack
+---------------------------------------
+With a standard-Vt power switch, tiso read 2.28 Mohm at ff_hot against at least 16 Mohm. B's
+P input and cascode at L 0.15 um leak more than the LVT devices at L 0.35 um of the first cut,
+and the off switch did not stop them. A high-Vt switch gives 35.6 Mohm at ff_hot. A planted
+slip that drives the switches from enb in place of hdrb reads 1.66 Mohm there, so
+test_isolation catches it.
+
+Open items of the rebuilt transconductor
+----------------------------------------
+These stand in ``signoff/pending`` (figures from ``signoff sim`` runs on d5e6a0b):
+
+* A's header current is 6.5 to 13.4 % from what the vbp diode sets (gm_stack_current), because
+  the header runs at 0.17 to 0.42 V of V_DS while the diode sits at its V_SG of 0.7 to 1.0 V.
+  B's N input is within 1.9 % of the core's unit at tt and 0.5 % at ss_cold, but 9.4 % at
+  ff_hot, where the P cascode of the copy that gives vbb nears triode.
+* At -20 dBm, B's N input or N cascode keeps -9 to 30 mV of margin at ff_hot, ff, 85 C,
+  1.62 V, sf, 85 C, 1.62 V and ff, 85 C, 1.98 V, R and C high, against 50 mV. The output
+  swings 96 to 124 mV peak there, and the N stack shares only B's V_GS of 0.57 to 0.60 V.
+* G_m/C_R spans 7.9 dB over the range and falls 4.09 dB below tt at sf, 85 C, 1.62 V, R and
+  C high. The passives alone span about 4.5 dB with a resistor-referenced g_m.

@@ -13,13 +13,13 @@ sequencer's own RTL, takes its parameters from block simulations and carries the
 The [datasheet](doc/datasheet.rst) is the user guide, with the main curves.
 
 ```
- rfp ─[A: LVT inverter + R_F]─ C_c ─[B: cascoded LVT inverter, R_B self-bias]─ gmp ─┐
- rfn ─[A]───────────────────── C_c ─[B]──────────────────────────────────────── gmn ─┤
+ rfp ─[A: inverter, R_F]─ 2 C_c ─[B: cascoded inverter, N and P gates apart]── gmp ─┐
+ rfn ─[A]─────────────── 2 C_c ─[B]─────────────────────────────────────────── gmn ─┤
  lop/lon ─[lodrv]─ four LO gate lines ──────────────────────────────────────────────┤
  tip/tin ─ res_high_po ─ test TGs ─ gmp/gmn,  pin hold TGs ─ vcm                     ▼
  [core: LO TGs ─ X ─ C_H,  S1/S2 ─ C_R1/C_R2,  R1/R2 ─ C_B,  Z1/Z2 short and to vcm]─ bp/bn ─[sfbuf]─ ifp/ifn
  clk ─[clkin]─ ck, ckd ─[phase_seq]─ s1 s2 r1 r2 z1 z2 smp lo_hold gm_off tsw ─[phdrv]─ gate pairs
- en, tmode ──────────────────┘      [cmgen: constant-gm bias with start-up, replica of B]─ vcm, biases
+ en, tmode ──────────────────┘      [cmgen: vbp, LVT constant-g_m core for B, replicas]─ vcm, biases
 ```
 
 ## Results
@@ -40,7 +40,9 @@ seq_bench from the sequencer's bench and reset test in Icarus, and the seq slack
 violation rows from the stock OpenROAD flow at its slow and fast corners. Phase margins come from the
 loop gain in .ac, broken at one point in the bench's own copy of the gm netlist. The noise
 figure is an estimate from .noise plus kT/C. The table is printed by
-`scripts/results_table.py` from the run's `values.csv`.
+`scripts/results_table.py` from the run's `values.csv`. The transconductor has been rebuilt
+since that run; its rows and its map over the range are in the section Transconductor and
+bias, from `signoff sim` runs on d5e6a0b.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -172,6 +174,64 @@ lodrv and clkin have not changed since the circuit of e4cfb08, where `make cross
 | clkin | clkin_delay_min | 0.6569 | 0.8434 | 1.139 | 0.5011 | 0.573 | 1.183 |
 | clkin | clkin_delay_max | 0.6569 | 0.8434 | 1.139 | 0.5011 | 0.573 | 1.183 |
 
+### Transconductor and bias
+
+Stage B biases its P and N gates apart. Each gate is AC-coupled from A's output through its
+own MIM capacitor. The N gate keeps the R_B self-bias to B's output, with its zero network and
+the wake bypass, so B's output sits at the N input's V_GS (0.57 to 0.74 V over the range). The P
+input, a standard-Vt device at L 0.15 um, is B's current source: its gate takes vbb through
+46 kohm. B's header is a high-Vt power switch that is off in power-down and test mode, and the
+P gates are then pulled to the supply. Stage A keeps its header on vbp, and its P gate is
+AC-coupled in the same way and biased from vba, so that the header keeps 0.17 to 0.42 V
+of V_DS at 1.62 V.
+
+cmgen makes vbb from a constant-g_m core whose unit is a quarter of B's N half (B's N input
+and cascode at the same L and current density). Its P mirror is LVT at L 2 um, so that the two
+branches stay within 2.5 % of each other, and a copy of B's half that carries the unit's current
+gives vbb. The vcm replica is one full half of B on vbb. vcasn puts B's N input at about 0.45 of
+its V_GS and vcasp puts B's P input at about 0.35 of its stack, both through resistive dividers
+from the vbp reference, so nothing in them waits for the core to start. During the first
+0.45 us after enable the P gate resistors are bypassed together with R_B.
+
+The map below comes from the scratch map bench (`build/gmb/gm_map.py`, a command bench run
+with `signoff sim` on a copy of the configuration with ten extra corners) and from gm_node, on
+d5e6a0b. G_m is the model bench's figure, the -40 dBm tone with the gm outputs held at vcm, and
+G_m/C_R takes C_R from one core unit at the same point. The margins are V_DS - V_Dsat of the
+inputs, cascodes and headers of A and B. The peak column is the least margin over eight RF
+cycles of a -20 dBm tone at 2.4015625 GHz with each output held at vcm through 200 ohm. The
+switch column covers the footers and B's power switches.
+
+| Point | G_m (mS) | G_m/C_R against tt (dB) | B current (mA) | Margin (mV) | Device | Margin at -20 dBm peaks (mV) | Device | Switch V_DS (mV) | gm_vcm (mV) | gm_cp (fF) | gm_rout (kohm) | gm_leak (mS) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 12.20 | 0.00 | 0.418 | 154 | xmhap | 87 | xmbnp | 8.9 | 0.0033 | 90.9 | 8.29 | 0.497 |
+| ss_cold | 9.71 | -3.00 | 0.287 | 79 | xmhap | 66 | xmbpn | 8.2 | 0.0043 | 90.7 | 15.80 | 0.467 |
+| ff_hot | 14.53 | +2.60 | 0.625 | 66 | xmbncp | -9 | xmbncp | 15.2 | 0.0017 | 93.7 | 3.53 | 0.591 |
+| fs, 85 C, 1.62 V, high | 9.21 | -3.47 | 0.425 | 142 | xmbncp | 55 | xmbpn | 10.0 | 0.0054 | 94.9 | 9.03 | 0.511 |
+| ss, 85 C, 1.62 V, high | 9.28 | -3.40 | 0.404 | 131 | xmhap | 59 | xmbncp | 11.2 | 0.0050 | 94.0 | 14.15 | 0.487 |
+| ss, -40 C, 1.98 V, high | 11.49 | -1.55 | 0.313 | 129 | xmhap | 131 | xmhap | 6.2 | 0.0037 | 89.6 | 14.99 | 0.463 |
+| ff, 85 C, 1.62 V, low | 12.00 | +0.94 | 0.547 | 80 | xmbncp | 11 | xmbncp | 15.4 | 0.0019 | 93.8 | 3.96 | 0.577 |
+| ff, -40 C, 1.98 V, low | 15.24 | +3.01 | 0.435 | 165 | xmhap | 105 | xmbnp | 8.3 | 0.0026 | 88.2 | 3.86 | 0.553 |
+| ff, 85 C, 1.98 V, high | 9.91 | -2.82 | 0.474 | 124 | xmbncp | 30 | xmbnp | 9.4 | 0.0006 | 91.3 | 4.74 | 0.544 |
+| ss, -40 C, 1.62 V, low | 14.33 | +2.48 | 0.384 | 80 | xmhap | 55 | xmbpn | 10.9 | 0.0038 | 90.5 | 12.77 | 0.474 |
+| sf, 85 C, 1.62 V, high | 8.57 | -4.09 | 0.391 | 117 | xmbnp | 10 | xmbnp | 10.8 | 0.0047 | 90.6 | 8.99 | 0.491 |
+| sf, -40 C, 1.98 V, low | 15.77 | +3.32 | 0.400 | 140 | xmhap | 74 | xmbnn | 8.3 | 0.0027 | 86.6 | 7.30 | 0.484 |
+| fs, -40 C, 1.98 V, low | 16.75 | +3.83 | 0.443 | 162 | xmhap | 124 | xmbncp | 7.4 | 0.0030 | 90.7 | 7.08 | 0.506 |
+
+On the transconductor of 345e4f2 the same runs gave G_m/C_R from -4.99 to +4.15 dB against tt
+(9.1 dB of spread), B's P input in triode at ten of the thirteen points (-481 mV at ff_hot)
+and B's header at -62 mV at ss, -40 C, 1.62 V, R and C low. Now every margin at the operating
+point is at least 66 mV and the spread is 7.9 dB. Most of what is left comes from the passives:
+B's g_m follows 1/R_S and the gain follows 1/C_R, and R and C move together over their corners,
+which alone spans about 4.5 dB. Stage A's gain adds 2.3 dB (2.12 to 2.76 from the pins to A's
+output), because A's current comes from a standard-Vt reference. At -20 dBm the N input or N
+cascode of B keeps less than 50 mV at ff_hot, ff, 85 C, 1.62 V, sf, 85 C, 1.62 V and ff, 85 C,
+1.98 V, R and C high (`signoff/pending`).
+
+With this transconductor conv gives 13.005 dB of gain and a drop of 0.682 dB at tt, and
+8.302 dB and 0.388 dB at fs, 85 C, 1.62 V, R and C high, against 5.68 dB there before
+(`signoff sim` of conv on d5e6a0b, the second on the map's copy of the configuration). The
+supply current at tt is 8.40 mA (power).
+
 ### The drawn core
 
 `layout/core.tcl` draws the 46 one-picofarad units of C_H, C_R1, C_R2 and C_B as one
@@ -233,7 +293,7 @@ edge of ck.
 | 1, 3, 5, ... | S1 | R2 (C_R2 into C_B) | Z2, smp |
 | 2, 4, 6, ... | S2 | R1 | Z1 |
 
-In test mode (en and tmode high) stage A is off, B's cascodes, headers and footers are off
+In test mode (en and tmode high) stage A is off, B's cascodes, power switches and footers are off
 and R_B is open, the LO is held on one phase, and the test switches close for the first
 clock period after the start period only. Outside that period two small transmission gates
 hold tip and tin at vcm, so the tester's pads never pull the common mode of X away. A
