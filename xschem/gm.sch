@@ -42,7 +42,7 @@ C {sky130_fd_pr/res_high_po.sym} 1480 0 0 0 {name=RPAP W=0.35 L=25 mult=1 model=
 C {devices/lab_pin.sym} 1480 -30 0 0 {name=l13 sig_type=std_logic lab=vbal}
 C {devices/lab_pin.sym} 1480 30 0 0 {name=l14 sig_type=std_logic lab=pap}
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {A's P gate bias, 25k; C_c shunts its noise at RF} 1520 45 0 0 0.2 0.2 {}
+T {A's P gate bias, 25k, its noise shunted by C_c at RF} 1520 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=RFP W=5.73 L=2.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l16 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l17 sig_type=std_logic lab=rfp}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 2140 -30 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2100 0 0 0 {name=l20 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2140 30 0 0 {name=l21 sig_type=std_logic lab=vra}
 C {devices/lab_pin.sym} 2140 0 0 0 {name=l22 sig_type=std_logic lab=vdd}
-T {A header, mirrored from vbp; L 0.5 keeps the vbp line fast} 2160 45 0 0 0.2 0.2 {}
+T {A header, mirrored from vbp, L 0.5 for a fast vbp line} 2160 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2440 0 0 0 {name=MFAP L=0.15 W=150 nf=20 mult=1 ad=21.75 as=23.925 pd=155.8 ps=171.38 nrd=0.0019 nrs=0.0019 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2460 -30 0 0 {name=l23 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l24 sig_type=std_logic lab=ena}
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 1180 170 0 0 {name=l33 sig_type=std_logic lab=vrbp}
 C {devices/lab_pin.sym} 1140 200 0 0 {name=l34 sig_type=std_logic lab=pgp}
 C {devices/lab_pin.sym} 1180 230 0 0 {name=l35 sig_type=std_logic lab=bpp}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l36 sig_type=std_logic lab=vrbp}
-T {B gm P and current source, mirrored from vbb; standard Vt at L 0.15 for V_Dsat} 1200 245 0 0 0.2 0.2 {}
+T {B gm P and current source on vbb, standard Vt at L 0.15 for V_Dsat} 1200 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 200 0 0 {name=MBPCP L=0.15 W=64 nf=4 mult=1 ad=9.28 as=13.92 pd=65.16 ps=97.74 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 170 0 0 {name=l37 sig_type=std_logic lab=bpp}
 C {devices/lab_pin.sym} 1460 200 0 0 {name=l38 sig_type=std_logic lab=vcpl}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 860 370 0 0 {name=l59 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l60 sig_type=std_logic lab=hdrb}
 C {devices/lab_pin.sym} 860 430 0 0 {name=l61 sig_type=std_logic lab=vrbp}
 C {devices/lab_pin.sym} 860 400 0 0 {name=l62 sig_type=std_logic lab=vdd}
-T {B power switch, V_DS under 20 mV; high Vt so that test mode isolates the gm nodes} 880 445 0 0 0.2 0.2 {}
+T {B power switch, V_DS under 20 mV, high Vt to isolate the gm nodes in test mode} 880 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1160 400 0 0 {name=MFBP L=0.15 W=40 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 370 0 0 {name=l63 sig_type=std_logic lab=fbp}
 C {devices/lab_pin.sym} 1140 400 0 0 {name=l64 sig_type=std_logic lab=ena}
@@ -200,7 +200,7 @@ C {sky130_fd_pr/res_high_po.sym} 840 800 0 0 {name=RPAN W=0.35 L=25 mult=1 model
 C {devices/lab_pin.sym} 840 770 0 0 {name=l111 sig_type=std_logic lab=vbal}
 C {devices/lab_pin.sym} 840 830 0 0 {name=l112 sig_type=std_logic lab=pan}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l113 sig_type=std_logic lab=vss}
-T {A's P gate bias, 25k; C_c shunts its noise at RF} 880 845 0 0 0.2 0.2 {}
+T {A's P gate bias, 25k, its noise shunted by C_c at RF} 880 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1160 800 0 0 {name=RFN W=5.73 L=2.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1160 770 0 0 {name=l114 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 1160 830 0 0 {name=l115 sig_type=std_logic lab=rfn}
@@ -211,7 +211,7 @@ C {devices/lab_pin.sym} 1500 770 0 0 {name=l117 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1460 800 0 0 {name=l118 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1500 830 0 0 {name=l119 sig_type=std_logic lab=vra}
 C {devices/lab_pin.sym} 1500 800 0 0 {name=l120 sig_type=std_logic lab=vdd}
-T {A header, mirrored from vbp; L 0.5 keeps the vbp line fast} 1520 845 0 0 0.2 0.2 {}
+T {A header, mirrored from vbp, L 0.5 for a fast vbp line} 1520 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=MFAN L=0.15 W=150 nf=20 mult=1 ad=21.75 as=23.925 pd=155.8 ps=171.38 nrd=0.0019 nrs=0.0019 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 770 0 0 {name=l121 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 1780 800 0 0 {name=l122 sig_type=std_logic lab=ena}
@@ -235,7 +235,7 @@ C {devices/lab_pin.sym} 540 970 0 0 {name=l131 sig_type=std_logic lab=vrbn}
 C {devices/lab_pin.sym} 500 1000 0 0 {name=l132 sig_type=std_logic lab=pgn}
 C {devices/lab_pin.sym} 540 1030 0 0 {name=l133 sig_type=std_logic lab=bpn}
 C {devices/lab_pin.sym} 540 1000 0 0 {name=l134 sig_type=std_logic lab=vrbn}
-T {B gm P and current source, mirrored from vbb; standard Vt at L 0.15 for V_Dsat} 560 1045 0 0 0.2 0.2 {}
+T {B gm P and current source on vbb, standard Vt at L 0.15 for V_Dsat} 560 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1000 0 0 {name=MBPCN L=0.15 W=64 nf=4 mult=1 ad=9.28 as=13.92 pd=65.16 ps=97.74 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 970 0 0 {name=l135 sig_type=std_logic lab=bpn}
 C {devices/lab_pin.sym} 820 1000 0 0 {name=l136 sig_type=std_logic lab=vcpl}
@@ -275,7 +275,7 @@ C {devices/lab_pin.sym} 220 1170 0 0 {name=l157 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 1200 0 0 {name=l158 sig_type=std_logic lab=hdrb}
 C {devices/lab_pin.sym} 220 1230 0 0 {name=l159 sig_type=std_logic lab=vrbn}
 C {devices/lab_pin.sym} 220 1200 0 0 {name=l160 sig_type=std_logic lab=vdd}
-T {B power switch, V_DS under 20 mV; high Vt so that test mode isolates the gm nodes} 240 1245 0 0 0.2 0.2 {}
+T {B power switch, V_DS under 20 mV, high Vt to isolate the gm nodes in test mode} 240 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1200 0 0 {name=MFBN L=0.15 W=40 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1170 0 0 {name=l161 sig_type=std_logic lab=fbn}
 C {devices/lab_pin.sym} 500 1200 0 0 {name=l162 sig_type=std_logic lab=ena}
