@@ -183,7 +183,7 @@ input, a standard-Vt device at L 0.15 um, is B's current source: its gate takes 
 46 kohm. B's header is a high-Vt power switch that is off in power-down and test mode, and the
 P gates are then pulled to the supply. Stage A keeps its header on vbp, and its P gate is
 AC-coupled in the same way and biased from vba, so that the header keeps 0.17 to 0.42 V
-of V_DS at 1.62 V.
+of V_DS, 0.17 V at ss_cold.
 
 cmgen makes vbb from a constant-g_m core whose unit is a quarter of B's N half (B's N input
 and cascode at the same L and current density). Its P mirror is LVT at L 2 um, so that the two
@@ -193,9 +193,9 @@ its V_GS and vcasp puts B's P input at about 0.35 of its stack, both through res
 from the vbp reference, so nothing in them waits for the core to start. During the first
 0.45 us after enable the P gate resistors are bypassed together with R_B.
 
-The map below comes from the scratch map bench (`build/gmb/gm_map.py`, a command bench run
-with `signoff sim` on a copy of the configuration with ten extra corners) and from gm_node, on
-d5e6a0b. G_m is the model bench's figure, the -40 dBm tone with the gm outputs held at vcm, and
+The map below comes from a scratch command bench, which is not kept in the repository, and
+from gm_node, both run with `signoff sim` on a copy of the configuration with ten extra
+corners, on d5e6a0b. G_m is the model bench's figure, the -40 dBm tone with the gm outputs held at vcm, and
 G_m/C_R takes C_R from one core unit at the same point. The margins are V_DS - V_Dsat of the
 inputs, cascodes and headers of A and B. The peak column is the least margin over eight RF
 cycles of a -20 dBm tone at 2.4015625 GHz with each output held at vcm through 200 ohm. The
