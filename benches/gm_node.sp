@@ -17,8 +17,8 @@ lbn plane_n rfn 1n
 rfloat sn 0 1e9
 
 * transconductor, bias and the core with every LO gate open
-xgm vdd 0 en gm_off rfp rfn gmp gmn vbp vcasp vcasn vbb vba gm
-xcm vdd 0 en vbp vcasp vcasn vcm vbb vba cmgen
+xgm vdd 0 en gm_off rfp rfn gmp gmn vha vcasp vcasn vbb vba gm
+xcm vdd 0 en vbp vcasp vcasn vcm vbb vba vha cmgen
 xcore vdd 0 gmp gmn vcm 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 vdd 0 0 vdd tip tin bp bn core
 rbp bp vcm 1g
 rbn bn vcm 1g
@@ -79,9 +79,9 @@ let switch_vds_mv = 1000 * switch_vds
 echo "switch_vds_mv = $&switch_vds_mv"
 
 * stack currents against what each reference sets: B's N input against the unit of the
-* constant-g_m core scaled by width, A's header against the vbp diode scaled by width
+* constant-g_m core scaled by width, A's header against the vha diode scaled by width
 let unit = @m.xcm.xmqn1.msky130_fd_pr__nfet_01v8_lvt[id] / @m.xcm.xmqn1.msky130_fd_pr__nfet_01v8_lvt[w]
-let diode = @m.xcm.xmp1.msky130_fd_pr__pfet_01v8[id] / @m.xcm.xmp1.msky130_fd_pr__pfet_01v8[w]
+let diode = @m.xcm.xmhd.msky130_fd_pr__pfet_01v8[id] / @m.xcm.xmhd.msky130_fd_pr__pfet_01v8[w]
 let err_b = 0
 foreach dev xmbnp xmbnn
   let err_now = abs(@m.xgm.{$dev}.msky130_fd_pr__nfet_01v8_lvt[id] / (unit * @m.xgm.{$dev}.msky130_fd_pr__nfet_01v8_lvt[w]) - 1)

@@ -12,8 +12,8 @@ roff off_src gm_off 1k
 xrf rfp rfn rf_source emf=0
 
 * transconductor and bias
-xgm vdd 0 en gm_off rfp rfn gmp gmn vbp vcasp vcasn vbb vba gm
-xcm vdd 0 en vbp vcasp vcasn vcm vbb vba cmgen
+xgm vdd 0 en gm_off rfp rfn gmp gmn vha vcasp vcasn vbb vba gm
+xcm vdd 0 en vbp vcasp vcasn vcm vbb vba vha cmgen
 
 * hold both outputs at vcm and sense their currents
 ehold hold 0 vcm 0 1

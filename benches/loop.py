@@ -42,8 +42,8 @@ istep_p 0 gmp pulse(0 2u 5n 100p 100p 1 2)
 istep_n 0 gmn pulse(0 2u 5n 100p 100p 1 2)
 
 * transconductor with its loops opened, bias, and the core sampling on S1 with TG+ held on
-xgm vdd 0 en gm_off rfp rfn gmp gmn vbp vcasp vcasn vbb vba ap ap_return rb_return_p rb_return_n gm_open
-xcm vdd 0 en vbp vcasp vcasn vcm vbb vba cmgen
+xgm vdd 0 en gm_off rfp rfn gmp gmn vha vcasp vcasn vbb vba ap ap_return rb_return_p rb_return_n gm_open
+xcm vdd 0 en vbp vcasp vcasn vcm vbb vba vha cmgen
 xcore vdd 0 gmp gmn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd tip tin bp bn core
 rbp bp vcm 1g
 rbn bn vcm 1g

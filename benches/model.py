@@ -39,8 +39,8 @@ roff off_src gm_off 1k
 xrf rfp rfn rf_source emf={emf}
 
 * transconductor and bias with both outputs held at vcm
-xgm vdd 0 en gm_off rfp rfn gmp gmn vbp vcasp vcasn vbb vba gm
-xcm vdd 0 en vbp vcasp vcasn vcm vbb vba cmgen
+xgm vdd 0 en gm_off rfp rfn gmp gmn vha vcasp vcasn vbb vba gm
+xcm vdd 0 en vbp vcasp vcasn vcm vbb vba vha cmgen
 vholdp gmp vcm 0
 vholdn gmn vcm 0
 
@@ -60,7 +60,7 @@ CAP_DECK = """felspar-mix model parameters, differential capacitances of the cor
 * supplies and bias
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
-xcm vdd 0 en vbp vcasp vcasn vcm vbb vba cmgen
+xcm vdd 0 en vbp vcasp vcasn vcm vbb vba vha cmgen
 
 * switch gates, every switch open
 vlo1n lo1n 0 0

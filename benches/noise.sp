@@ -20,8 +20,8 @@ lbn b rfn 1n
 rfloat sn 0 1e9
 
 * transconductor into the core, LO on TG+ and S1 closed
-xbias vdd 0 en vbp vcasp vcasn vcm vbb vba cmgen
-xgm vdd 0 en gm_off rfp rfn gmp gmn vbp vcasp vcasn vbb vba gm
+xbias vdd 0 en vbp vcasp vcasn vcm vbb vba vha cmgen
+xgm vdd 0 en gm_off rfp rfn gmp gmn vha vcasp vcasn vbb vba gm
 vhi hi 0 {vdd}
 vlo lo 0 0
 xcore vdd 0 gmp gmn vcm hi lo lo hi hi lo lo hi lo hi lo hi lo hi lo hi lo hi tip tin bp bn core
@@ -35,8 +35,8 @@ rsn2 sn2 b2 50
 lbp2 a2 rfp2 1n
 lbn2 b2 rfn2 1n
 rfloat2 sn2 0 1e9
-xbias2 vdd 0 en vbp2 vcasp2 vcasn2 vcm2 vbb2 vba2 cmgen
-xgm2 vdd 0 en gm_off rfp2 rfn2 gmp2 gmn2 vbp2 vcasp2 vcasn2 vbb2 vba2 gm
+xbias2 vdd 0 en vbp2 vcasp2 vcasn2 vcm2 vbb2 vba2 vha2 cmgen
+xgm2 vdd 0 en gm_off rfp2 rfn2 gmp2 gmn2 vha2 vcasp2 vcasn2 vbb2 vba2 gm
 vshp gmp2 shp 0
 vshn gmn2 shn 0
 cshp shp 0 10n

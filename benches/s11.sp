@@ -17,8 +17,8 @@ lbn plane_n rfn 1n
 rfloat sn 0 1e9
 
 * transconductor, bias and the core with the LO held on TG+
-xgm vdd 0 en gm_off rfp rfn gmp gmn vbp vcasp vcasn vbb vba gm
-xcm vdd 0 en vbp vcasp vcasn vcm vbb vba cmgen
+xgm vdd 0 en gm_off rfp rfn gmp gmn vha vcasp vcasn vbb vba gm
+xcm vdd 0 en vbp vcasp vcasn vcm vbb vba vha cmgen
 xcore vdd 0 gmp gmn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 0 vdd tip tin bp bn core
 rbp bp vcm 1g
 rbn bn vcm 1g

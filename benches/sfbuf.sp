@@ -8,7 +8,7 @@ vbuf vbuf 0 {vdd}
 ven en 0 {vdd}
 
 * Mirror gate from the bias generator
-xbias vdd 0 en vbp vcasp vcasn vcm_bias vbb vba cmgen
+xbias vdd 0 en vbp vcasp vcasn vcm_bias vbb vba vha cmgen
 
 * Buffer capacitor plates, stepped in the H window through the read-out switch resistance
 vcm cm 0 0.62

@@ -6,8 +6,8 @@ vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vgo gm_off 0 {vdd}
 xrf rfp rfn rf_source emf=0
-xbias vdd 0 en vbp vcasp vcasn vcm vbb vba cmgen
-xgm vdd 0 en gm_off rfp rfn gmp gmn vbp vcasp vcasn vbb vba gm
+xbias vdd 0 en vbp vcasp vcasn vcm vbb vba vha cmgen
+xgm vdd 0 en gm_off rfp rfn gmp gmn vha vcasp vcasn vbb vba gm
 
 * core with the LO held on TG+, every phase and the test switches open
 vlo1n lo1n 0 {vdd}

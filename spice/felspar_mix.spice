@@ -9,8 +9,8 @@ xrails vdd vdd vdd vdd vdd vss rfp rfn lop lon clk en tmode tip tin ifp ifn smp 
 .subckt felspar_mix_rails vdda vddgm vddlo vddph vddd vss rfp rfn lop lon clk en tmode tip tin ifp ifn smp
 
 * bias and transconductor
-xbias vdda vss en vbp vcasp vcasn vcm vbb vba cmgen
-xgm vddgm vss en gm_off rfp rfn gmp gmn vbp vcasp vcasn vbb vba gm
+xbias vdda vss en vbp vcasp vcasn vcm vbb vba vha cmgen
+xgm vddgm vss en gm_off rfp rfn gmp gmn vha vcasp vcasn vbb vba gm
 
 * sampling core and output buffer
 xcore vdda vss gmp gmn vcm lo1n lo1p lo2n lo2p s1n s1p s2n s2p r1n r1p r2n r2p z1n z1p z2n z2p tswn tswp tip tin bp bn core

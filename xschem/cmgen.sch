@@ -14,6 +14,7 @@ C {devices/opin.sym} -200 200 0 0 {name=p6 lab=vcasn}
 C {devices/opin.sym} -200 240 0 0 {name=p7 lab=vcm}
 C {devices/opin.sym} -200 280 0 0 {name=p8 lab=vbb}
 C {devices/opin.sym} -200 320 0 0 {name=p9 lab=vba}
+C {devices/opin.sym} -200 360 0 0 {name=p10 lab=vha}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1 L=0.5 W=90 nf=9 mult=1 ad=14.5 as=14.5 pd=102.9 ps=102.9 nrd=0.0032 nrs=0.0032 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
@@ -91,22 +92,17 @@ C {devices/lab_pin.sym} 1460 200 0 0 {name=l49 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1500 230 0 0 {name=l50 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1500 200 0 0 {name=l51 sig_type=std_logic lab=vdd}
 T {min inverter} 1520 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 200 0 0 {name=RHA W=2.85 L=10 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1800 200 0 0 {name=RHA W=2.85 L=8.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1800 170 0 0 {name=l52 sig_type=std_logic lab=vas}
 C {devices/lab_pin.sym} 1800 230 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {R_h, A's header V_SD} 1840 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 200 0 0 {name=MAPR L=0.35 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 200 0 0 {name=MAPR L=0.35 W=21 nf=2 mult=1 ad=3.045 as=6.09 pd=21.58 ps=43.16 nrd=0.0138095 nrs=0.0138095 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2140 170 0 0 {name=l55 sig_type=std_logic lab=vas}
 C {devices/lab_pin.sym} 2100 200 0 0 {name=l56 sig_type=std_logic lab=vba}
 C {devices/lab_pin.sym} 2140 230 0 0 {name=l57 sig_type=std_logic lab=vba}
 C {devices/lab_pin.sym} 2140 200 0 0 {name=l58 sig_type=std_logic lab=vas}
-T {copy of A's P input at A's density} 2160 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2440 200 0 0 {name=MASK L=1 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2460 170 0 0 {name=l59 sig_type=std_logic lab=vba}
-C {devices/lab_pin.sym} 2420 200 0 0 {name=l60 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 2460 230 0 0 {name=l61 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2460 200 0 0 {name=l62 sig_type=std_logic lab=vss}
+T {copy of A's P input at A's density, two units' current} 2160 245 0 0 0.2 0.2 {}
 T {2 copies of MN1, so the copy above runs at A's density} 2480 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MPDA L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l63 sig_type=std_logic lab=vdd}
@@ -156,11 +152,11 @@ C {devices/lab_pin.sym} 2420 400 0 0 {name=l92 sig_type=std_logic lab=vq1}
 C {devices/lab_pin.sym} 2460 430 0 0 {name=l93 sig_type=std_logic lab=q2s}
 C {devices/lab_pin.sym} 2460 400 0 0 {name=l94 sig_type=std_logic lab=vss}
 T {K = 4 units} 2480 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 600 0 0 {name=RQ W=5.73 L=9.5 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 200 600 0 0 {name=RQ W=5.73 L=7.8 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 200 570 0 0 {name=l95 sig_type=std_logic lab=q2s}
 C {devices/lab_pin.sym} 200 630 0 0 {name=l96 sig_type=std_logic lab=q2f}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l97 sig_type=std_logic lab=vss}
-T {R_S, sets g_m of the unit} 240 645 0 0 0.2 0.2 {}
+T {R_S, sets g_m of the unit, 0.12 mA at tt} 240 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 600 0 0 {name=MQF2 L=0.15 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 570 0 0 {name=l98 sig_type=std_logic lab=q2f}
 C {devices/lab_pin.sym} 500 600 0 0 {name=l99 sig_type=std_logic lab=en}
@@ -373,3 +369,57 @@ C {devices/capa.sym} 2120 1400 0 0 {name=CWBB value=50f m=1}
 C {devices/lab_pin.sym} 2120 1370 0 0 {name=l232 sig_type=std_logic lab=vbb}
 C {devices/lab_pin.sym} 2120 1430 0 0 {name=l233 sig_type=std_logic lab=vss}
 T {wire load, bias route} 2160 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1600 0 0 {name=MASK L=0.15 W=48 nf=6 mult=1 ad=6.96 as=9.28 pd=49.74 ps=66.32 nrd=0.00604167 nrs=0.00604167 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 1570 0 0 {name=l234 sig_type=std_logic lab=asn}
+C {devices/lab_pin.sym} 180 1600 0 0 {name=l235 sig_type=std_logic lab=vq1}
+C {devices/lab_pin.sym} 220 1630 0 0 {name=l236 sig_type=std_logic lab=asf}
+C {devices/lab_pin.sym} 220 1600 0 0 {name=l237 sig_type=std_logic lab=vss}
+T {2 copies of the unit, so MAPR runs at A's density} 240 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1600 0 0 {name=MASC L=0.5 W=11 nf=2 mult=1 ad=1.595 as=3.19 pd=11.58 ps=23.16 nrd=0.0263636 nrs=0.0263636 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 540 1570 0 0 {name=l238 sig_type=std_logic lab=vba}
+C {devices/lab_pin.sym} 500 1600 0 0 {name=l239 sig_type=std_logic lab=vcasn}
+C {devices/lab_pin.sym} 540 1630 0 0 {name=l240 sig_type=std_logic lab=asn}
+C {devices/lab_pin.sym} 540 1600 0 0 {name=l241 sig_type=std_logic lab=vss}
+T {long L against the drain swing} 560 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1600 0 0 {name=MASF L=0.15 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 1570 0 0 {name=l242 sig_type=std_logic lab=asf}
+C {devices/lab_pin.sym} 820 1600 0 0 {name=l243 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 860 1630 0 0 {name=l244 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 1600 0 0 {name=l245 sig_type=std_logic lab=vss}
+T {copy of B's footer, off when disabled} 880 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 1600 0 0 {name=MQN4 L=0.15 W=24 nf=3 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1180 1570 0 0 {name=l246 sig_type=std_logic lab=q4n}
+C {devices/lab_pin.sym} 1140 1600 0 0 {name=l247 sig_type=std_logic lab=vq1}
+C {devices/lab_pin.sym} 1180 1630 0 0 {name=l248 sig_type=std_logic lab=q4f}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l249 sig_type=std_logic lab=vss}
+T {copy of the unit, A's header reference} 1200 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 1600 0 0 {name=MQNC4 L=0.5 W=5.5 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0.0527273 nrs=0.0527273 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1570 0 0 {name=l250 sig_type=std_logic lab=vha}
+C {devices/lab_pin.sym} 1460 1600 0 0 {name=l251 sig_type=std_logic lab=vcasn}
+C {devices/lab_pin.sym} 1500 1630 0 0 {name=l252 sig_type=std_logic lab=q4n}
+C {devices/lab_pin.sym} 1500 1600 0 0 {name=l253 sig_type=std_logic lab=vss}
+T {long L against the drain swing} 1520 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1600 0 0 {name=MQF4 L=0.15 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1570 0 0 {name=l254 sig_type=std_logic lab=q4f}
+C {devices/lab_pin.sym} 1780 1600 0 0 {name=l255 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1820 1630 0 0 {name=l256 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 1600 0 0 {name=l257 sig_type=std_logic lab=vss}
+T {copy of B's footer} 1840 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 1600 0 0 {name=MHD L=0.5 W=120 nf=12 mult=1 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0.00241667 nrs=0.00241667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2140 1570 0 0 {name=l258 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2100 1600 0 0 {name=l259 sig_type=std_logic lab=vha}
+C {devices/lab_pin.sym} 2140 1630 0 0 {name=l260 sig_type=std_logic lab=hdm}
+C {devices/lab_pin.sym} 2140 1600 0 0 {name=l261 sig_type=std_logic lab=vdd}
+T {A's header at 1/15, L 0.5 for a fast vha line} 2160 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2440 1600 0 0 {name=MHC L=0.35 W=10.5 nf=1 mult=1 ad=3.045 as=3.045 pd=21.58 ps=21.58 nrd=0.027619 nrs=0.027619 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2460 1570 0 0 {name=l262 sig_type=std_logic lab=hdm}
+C {devices/lab_pin.sym} 2420 1600 0 0 {name=l263 sig_type=std_logic lab=vba}
+C {devices/lab_pin.sym} 2460 1630 0 0 {name=l264 sig_type=std_logic lab=vha}
+C {devices/lab_pin.sym} 2460 1600 0 0 {name=l265 sig_type=std_logic lab=hdm}
+T {A's P input at A's density, holds the diode at the header's V_SD} 2480 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1800 0 0 {name=MPDH L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1770 0 0 {name=l266 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 180 1800 0 0 {name=l267 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 220 1830 0 0 {name=l268 sig_type=std_logic lab=vha}
+C {devices/lab_pin.sym} 220 1800 0 0 {name=l269 sig_type=std_logic lab=vdd}
+T {A's headers off when disabled} 240 1845 0 0 0.2 0.2 {}

@@ -13,7 +13,7 @@ C {devices/ipin.sym} -200 160 0 0 {name=p5 lab=rfp}
 C {devices/ipin.sym} -200 200 0 0 {name=p6 lab=rfn}
 C {devices/opin.sym} -200 240 0 0 {name=p7 lab=gmp}
 C {devices/opin.sym} -200 280 0 0 {name=p8 lab=gmn}
-C {devices/ipin.sym} -200 320 0 0 {name=p9 lab=vbp}
+C {devices/ipin.sym} -200 320 0 0 {name=p9 lab=vha}
 C {devices/ipin.sym} -200 360 0 0 {name=p10 lab=vcasp}
 C {devices/ipin.sym} -200 400 0 0 {name=p11 lab=vcasn}
 C {devices/ipin.sym} -200 440 0 0 {name=p12 lab=vbb}
@@ -50,10 +50,10 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {R_F, match with gain 3} 1840 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2120 0 0 0 {name=MHAP L=0.5 W=1800 nf=180 mult=1 ad=261 as=263.9 pd=1852.2 ps=1872.78 nrd=0.0002 nrs=0.0002 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 -30 0 0 {name=l19 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2100 0 0 0 {name=l20 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 2100 0 0 0 {name=l20 sig_type=std_logic lab=vha}
 C {devices/lab_pin.sym} 2140 30 0 0 {name=l21 sig_type=std_logic lab=vra}
 C {devices/lab_pin.sym} 2140 0 0 0 {name=l22 sig_type=std_logic lab=vdd}
-T {A header, mirrored from vbp, L 0.5 for a fast vbp line} 2160 45 0 0 0.2 0.2 {}
+T {A header, mirrored from vha, L 0.5 for a fast bias line} 2160 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2440 0 0 0 {name=MFAP L=0.15 W=150 nf=20 mult=1 ad=21.75 as=23.925 pd=155.8 ps=171.38 nrd=0.0019 nrs=0.0019 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2460 -30 0 0 {name=l23 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l24 sig_type=std_logic lab=ena}
@@ -208,10 +208,10 @@ C {devices/lab_pin.sym} 1140 800 0 0 {name=l116 sig_type=std_logic lab=vss}
 T {R_F, match with gain 3} 1200 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 800 0 0 {name=MHAN L=0.5 W=1800 nf=180 mult=1 ad=261 as=263.9 pd=1852.2 ps=1872.78 nrd=0.0002 nrs=0.0002 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 770 0 0 {name=l117 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1460 800 0 0 {name=l118 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1460 800 0 0 {name=l118 sig_type=std_logic lab=vha}
 C {devices/lab_pin.sym} 1500 830 0 0 {name=l119 sig_type=std_logic lab=vra}
 C {devices/lab_pin.sym} 1500 800 0 0 {name=l120 sig_type=std_logic lab=vdd}
-T {A header, mirrored from vbp, L 0.5 for a fast vbp line} 1520 845 0 0 0.2 0.2 {}
+T {A header, mirrored from vha, L 0.5 for a fast bias line} 1520 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=MFAN L=0.15 W=150 nf=20 mult=1 ad=21.75 as=23.925 pd=155.8 ps=171.38 nrd=0.0019 nrs=0.0019 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 770 0 0 {name=l121 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 1780 800 0 0 {name=l122 sig_type=std_logic lab=ena}

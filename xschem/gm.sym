@@ -30,9 +30,9 @@ T {gmp} 125 -44 0 1 0.2 0.2 {}
 B 5 147.5 -22.5 152.5 -17.5 {name=gmn dir=out}
 L 4 130 -20 150 -20 {}
 T {gmn} 125 -24 0 1 0.2 0.2 {}
-B 5 -152.5 -2.5 -147.5 2.5 {name=vbp dir=in}
+B 5 -152.5 -2.5 -147.5 2.5 {name=vha dir=in}
 L 4 -150 0 -130 0 {}
-T {vbp} -125 -4 0 0 0.2 0.2 {}
+T {vha} -125 -4 0 0 0.2 0.2 {}
 B 5 -152.5 17.5 -147.5 22.5 {name=vcasp dir=in}
 L 4 -150 20 -130 20 {}
 T {vcasp} -125 16 0 0 0.2 0.2 {}
