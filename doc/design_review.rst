@@ -265,7 +265,8 @@ skewed process included. The cases below are those of the transconductor and its
    * - The bias holds the wrong device. The constant-g_m core is standard-Vt NMOS while B is
        LVT, and a resistor-referenced g_m carries R_S C_R, about 4.5 dB over the passives.
      - major
-     - B's current comes from a constant-g_m core whose unit is a copy of B's N half. The
-       passives' share stays open until the reference follows f C.
+     - B's current comes from a constant-g_m core whose unit is a copy of B's N half, and A's
+       header is mirrored from a diode that carries one unit's current. The passives' share
+       stays open until the reference follows f C.
      - ``gm_node`` (``gm_stack_current``), ``startup``, ``wake``; the map of G_m/C_R in the
        README.

@@ -540,16 +540,30 @@ and the off switch did not stop them. A high-Vt switch gives 35.6 Mohm at ff_hot
 slip that drives the switches from enb in place of hdrb reads 1.66 Mohm there, so
 test_isolation catches it.
 
+Stage A's gain on a standard-Vt reference
+-----------------------------------------
+A's header was mirrored from vbp, the diode of a beta multiplier of standard-Vt NMOS, while
+A's inputs are LVT. A's current fell from 1.83 mA at tt to 1.04 mA at ss_cold, and A's gain
+from the pins spanned 2.12 to 2.76 over the map, 2.3 dB of the 7.9 dB spread of G_m/C_R. A's
+header is now mirrored from vha, a diode in cmgen that carries one unit current of the LVT
+constant-g_m core. A's g_m then follows 1/R_S as B's does, and A's gain, g_m,A times R_F, is
+a resistor ratio to first order. A cascode under the diode, a copy of A's P input at A's
+density with its gate on vba, holds the diode at the header's own V_SD, and the vba branch
+takes its current from two copies of the unit. The first diode was drawn with its diffusion
+resistance per finger (nrd of 0.029 against 0.0002 on the header) and read 5.9 % of stack
+current error at tt. Drawn as the headers are, A's header is within 0.05 % of the diode at tt
+and 0.65 % at ss_cold (``signoff sim`` of gm_node on 5783178), and A's gain spans 2.24 to
+2.45 at tt, ss_cold, ff_hot and fs, 85 C, 1.62 V, R and C high.
+
 Open items of the rebuilt transconductor
 ----------------------------------------
-These stand in ``signoff/pending`` (figures from ``signoff sim`` runs on d5e6a0b):
+These stand in ``signoff/pending`` (figures from ``signoff sim`` runs on 5783178):
 
-* A's header current is 6.5 to 13.4 % from what the vbp diode sets (gm_stack_current), because
-  the header runs at 0.17 to 0.42 V of V_DS while the diode sits at its V_SG of 0.7 to 1.0 V.
-  B's N input is within 1.9 % of the core's unit at tt and 0.5 % at ss_cold, but 9.4 % at
-  ff_hot, where the P cascode of the copy that gives vbb nears triode.
-* At -20 dBm, B's N input or N cascode keeps -9 to 30 mV of margin at ff_hot, ff, 85 C,
-  1.62 V, sf, 85 C, 1.62 V and ff, 85 C, 1.98 V, R and C high, against 50 mV. The output
-  swings 96 to 124 mV peak there, and the N stack shares only B's V_GS of 0.57 to 0.60 V.
-* G_m/C_R spans 7.9 dB over the range and falls 4.09 dB below tt at sf, 85 C, 1.62 V, R and
+* B's N input is 5.12 % from the core's unit at ff_hot and 8.38 % at ff, 85 C, 1.98 V, R and
+  C high (gm_stack_current), where the P cascode of the copy that gives vbb is in triode. A's
+  header is within 0.81 % of the vha diode at every point of the map.
+* The drop at ss_cold is 2.316 dB against 1 dB (gain_drop). Each gm node swings about 0.26 V
+  at 2.4 GHz at -20 dBm, and the common mode of X falls up to 382 mV after the step, held
+  only by B's output resistance and the slow R_B loop.
+* G_m/C_R spans 7.7 dB over the range and falls 3.87 dB below tt at sf, 85 C, 1.62 V, R and
   C high. The passives alone span about 4.5 dB with a resistor-referenced g_m.

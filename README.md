@@ -42,7 +42,7 @@ loop gain in .ac, broken at one point in the bench's own copy of the gm netlist.
 figure is an estimate from .noise plus kT/C. The table is printed by
 `scripts/results_table.py` from the run's `values.csv`. The transconductor has been rebuilt
 since that run; its rows and its map over the range are in the section Transconductor and
-bias, from `signoff sim` runs on d5e6a0b.
+bias, from `signoff sim` runs on 5783178.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -181,56 +181,74 @@ own MIM capacitor. The N gate keeps the R_B self-bias to B's output, with its ze
 the wake bypass, so B's output sits at the N input's V_GS (0.57 to 0.74 V over the range). The P
 input, a standard-Vt device at L 0.15 um, is B's current source: its gate takes vbb through
 46 kohm. B's header is a high-Vt power switch that is off in power-down and test mode, and the
-P gates are then pulled to the supply. Stage A keeps its header on vbp, and its P gate is
-AC-coupled in the same way and biased from vba, so that the header keeps 0.17 to 0.42 V
-of V_DS, 0.17 V at ss_cold.
+P gates are then pulled to the supply. Stage A's P gate is AC-coupled in the same way and
+biased from vba, so that A's header keeps 0.21 to 0.35 V of V_DS over the map.
 
-cmgen makes vbb from a constant-g_m core whose unit is a quarter of B's N half (B's N input
-and cascode at the same L and current density). Its P mirror is LVT at L 2 um, so that the two
+cmgen holds both stages on one constant-g_m core of LVT devices. Its unit is a quarter of B's
+N half (B's N input and cascode at the same L and current density), and R_S sets the unit's
+g_m, with 0.12 mA in the unit at tt. The core's P mirror is LVT at L 2 um, so that the two
 branches stay within 2.5 % of each other, and a copy of B's half that carries the unit's current
-gives vbb. The vcm replica is one full half of B on vbb. vcasn puts B's N input at about 0.45 of
-its V_GS and vcasp puts B's P input at about 0.35 of its stack, both through resistive dividers
-from the vbp reference, so nothing in them waits for the core to start. During the first
-0.45 us after enable the P gate resistors are bypassed together with R_B.
+gives vbb. A's headers are mirrored from vha, a diode at 1/15 of one header that carries one
+unit's current, so A's g_m follows 1/R_S as B's does and A's gain, g_m,A times R_F, is a
+resistor ratio to first order. The diode sits under a copy of A's P input with its gate on vba,
+which holds it at the header's own V_DS. vba takes two units' current through R_h and a copy
+of A's P input at A's density. The vcm replica is one full half of B on vbb. vcasn puts B's N
+input at about 0.45 of its V_GS and vcasp puts B's P input at about 0.35 of its stack, both
+through resistive dividers from the vbp reference, so nothing in them waits for the core to
+start. During the first 0.45 us after enable the P gate resistors are bypassed together with
+R_B.
 
-The map below comes from a scratch command bench, which is not kept in the repository, and
-from gm_node, both run with `signoff sim` on a copy of the configuration with ten extra
-corners, on d5e6a0b. G_m is the model bench's figure, the -40 dBm tone with the gm outputs held at vcm, and
-G_m/C_R takes C_R from one core unit at the same point. The margins are V_DS - V_Dsat of the
-inputs, cascodes and headers of A and B. The peak column is the least margin over eight RF
-cycles of a -20 dBm tone at 2.4015625 GHz with each output held at vcm through 200 ohm. The
-switch column covers the footers and B's power switches.
+The map below comes from a scratch G_m bench, which is not kept in the repository, and from
+gm_node (`signoff sim ... gm_node --samples 0` at each point), on 5783178. The points outside
+the configuration's corners ran on a copy of the configuration with the point as its own
+corner (`scripts/crossings.py` writes them). G_m is the differential output current at
+2.4015625 GHz with both gm outputs held at vcm, over the differential voltage at the pins, as
+in the model bench, and G_m/C_R takes C_R from one core unit at the same point. A_v is A's gain
+from the pins to A's output. The margin is V_DS - V_Dsat of the inputs, cascodes and headers of
+A and B at the operating point, and the switch column covers the footers and B's power
+switches. The margins at the -20 dBm peaks were not run on this circuit.
 
-| Point | G_m (mS) | G_m/C_R against tt (dB) | B current (mA) | Margin (mV) | Device | Margin at -20 dBm peaks (mV) | Device | Switch V_DS (mV) | gm_vcm (mV) | gm_cp (fF) | gm_rout (kohm) | gm_leak (mS) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 12.20 | 0.00 | 0.418 | 154 | xmhap | 87 | xmbnp | 8.9 | 0.0033 | 90.9 | 8.29 | 0.497 |
-| ss_cold | 9.71 | -3.00 | 0.287 | 79 | xmhap | 66 | xmbpn | 8.2 | 0.0043 | 90.7 | 15.80 | 0.467 |
-| ff_hot | 14.53 | +2.60 | 0.625 | 66 | xmbncp | -9 | xmbncp | 15.2 | 0.0017 | 93.7 | 3.53 | 0.591 |
-| fs, 85 C, 1.62 V, high | 9.21 | -3.47 | 0.425 | 142 | xmbncp | 55 | xmbpn | 10.0 | 0.0054 | 94.9 | 9.03 | 0.511 |
-| ss, 85 C, 1.62 V, high | 9.28 | -3.40 | 0.404 | 131 | xmhap | 59 | xmbncp | 11.2 | 0.0050 | 94.0 | 14.15 | 0.487 |
-| ss, -40 C, 1.98 V, high | 11.49 | -1.55 | 0.313 | 129 | xmhap | 131 | xmhap | 6.2 | 0.0037 | 89.6 | 14.99 | 0.463 |
-| ff, 85 C, 1.62 V, low | 12.00 | +0.94 | 0.547 | 80 | xmbncp | 11 | xmbncp | 15.4 | 0.0019 | 93.8 | 3.96 | 0.577 |
-| ff, -40 C, 1.98 V, low | 15.24 | +3.01 | 0.435 | 165 | xmhap | 105 | xmbnp | 8.3 | 0.0026 | 88.2 | 3.86 | 0.553 |
-| ff, 85 C, 1.98 V, high | 9.91 | -2.82 | 0.474 | 124 | xmbncp | 30 | xmbnp | 9.4 | 0.0006 | 91.3 | 4.74 | 0.544 |
-| ss, -40 C, 1.62 V, low | 14.33 | +2.48 | 0.384 | 80 | xmhap | 55 | xmbpn | 10.9 | 0.0038 | 90.5 | 12.77 | 0.474 |
-| sf, 85 C, 1.62 V, high | 8.57 | -4.09 | 0.391 | 117 | xmbnp | 10 | xmbnp | 10.8 | 0.0047 | 90.6 | 8.99 | 0.491 |
-| sf, -40 C, 1.98 V, low | 15.77 | +3.32 | 0.400 | 140 | xmhap | 74 | xmbnn | 8.3 | 0.0027 | 86.6 | 7.30 | 0.484 |
-| fs, -40 C, 1.98 V, low | 16.75 | +3.83 | 0.443 | 162 | xmhap | 124 | xmbncp | 7.4 | 0.0030 | 90.7 | 7.08 | 0.506 |
+| Point | G_m (mS) | G_m/C_R against tt (dB) | A_v | A current (mA) | B current (mA) | Margin (mV) | Switch V_DS (mV) | gm_stack_current (%) | gm_cp (fF) | gm_rout (kohm) | gm_leak (mS) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 13.62 | 0.00 | 2.447 | 1.787 | 0.495 | 151 | 10.6 | 0.29 | 90.9 | 7.38 | 0.504 |
+| ss_cold | 12.71 | -1.62 | 2.426 | 1.270 | 0.342 | 109 | 9.7 | 0.65 | 90.8 | 13.89 | 0.472 |
+| ff_hot | 13.78 | +1.19 | 2.354 | 2.368 | 0.724 | 85 | 14.5 | 5.12 | 93.1 | 3.31 | 0.598 |
+| fs, 85 C, 1.62 V, high | 10.90 | -2.95 | 2.240 | 1.825 | 0.502 | 120 | 11.7 | 0.30 | 94.8 | 7.97 | 0.518 |
+| ss, 85 C, 1.62 V, high | 10.92 | -2.94 | 2.259 | 1.772 | 0.481 | 131 | 13.4 | 0.96 | 93.9 | 12.36 | 0.491 |
+| ss, -40 C, 1.98 V, high | 14.51 | -0.47 | 2.574 | 1.362 | 0.372 | 139 | 7.4 | 3.88 | 89.6 | 13.34 | 0.468 |
+| ff, 85 C, 1.62 V, low | 11.94 | -0.06 | 2.229 | 2.240 | 0.640 | 100 | 15.6 | 3.93 | 93.5 | 3.63 | 0.586 |
+| ff, -40 C, 1.98 V, low | 16.22 | +2.60 | 2.513 | 1.705 | 0.509 | 139 | 9.7 | 5.40 | 88.3 | 3.51 | 0.566 |
+| ff, 85 C, 1.98 V, high | 10.86 | -2.98 | 2.224 | 1.755 | 0.548 | 123 | 10.9 | 8.38 | 91.2 | 4.31 | 0.553 |
+| ss, -40 C, 1.62 V, low | 16.11 | +2.54 | 2.535 | 1.683 | 0.459 | 97 | 13.1 | 2.31 | 90.7 | 11.21 | 0.480 |
+| sf, 85 C, 1.62 V, high | 9.81 | -3.87 | 2.189 | 1.662 | 0.460 | 96 | 12.7 | 3.44 | 90.6 | 7.87 | 0.499 |
+| sf, -40 C, 1.98 V, low | 16.97 | +3.00 | 2.630 | 1.698 | 0.475 | 115 | 9.9 | 1.28 | 86.8 | 6.52 | 0.493 |
+| fs, -40 C, 1.98 V, low | 18.68 | +3.83 | 2.697 | 1.895 | 0.525 | 151 | 8.8 | 3.94 | 90.8 | 6.36 | 0.515 |
 
-On the transconductor of 345e4f2 the same runs gave G_m/C_R from -4.99 to +4.15 dB against tt
-(9.1 dB of spread), B's P input in triode at ten of the thirteen points (-481 mV at ff_hot)
-and B's header at -62 mV at ss, -40 C, 1.62 V, R and C low. Now every margin at the operating
-point is at least 66 mV and the spread is 7.9 dB. Most of what is left comes from the passives:
-B's g_m follows 1/R_S and the gain follows 1/C_R, and R and C move together over their corners,
-which alone spans about 4.5 dB. Stage A's gain adds 2.3 dB (2.12 to 2.76 from the pins to A's
-output), because A's current comes from a standard-Vt reference. At -20 dBm the N input or N
-cascode of B keeps less than 50 mV at ff_hot, ff, 85 C, 1.62 V, sf, 85 C, 1.62 V and ff, 85 C,
-1.98 V, R and C high (`signoff/pending`).
+On d5e6a0b, with A's header on the standard-Vt reference, the same map gave G_m/C_R from
+-4.09 to +3.83 dB against tt (7.9 dB of spread), A_v from 2.12 to 2.76, A's current from
+1.04 mA at ss_cold to 3.15 mA at ff_hot, and A's header 6.5 to 13.4 % from the vbp diode. Now
+A's current spans 1.27 to 2.37 mA, A_v 2.19 to 2.70, and the spread is 7.7 dB. ss_cold and
+fs, 85 C, 1.62 V gained the most (1.4 and 0.5 dB against tt). The passives still span about
+4.5 dB with a resistor-referenced g_m, and what is left of A's spread comes with temperature
+and supply, where the LVT P input and the output conductance of A at L 0.15 um do not follow
+the unit. The spread is therefore above the 4 dB aimed at. Every margin at the operating point
+is at least 85 mV, and B's N input is more than 5 % from the unit at ff_hot, ff, -40 C, 1.98 V
+and ff, 85 C, 1.98 V, R and C high (`signoff/pending`).
 
-With this transconductor conv gives 13.005 dB of gain and a drop of 0.682 dB at tt, and
-8.302 dB and 0.388 dB at fs, 85 C, 1.62 V, R and C high, against 5.68 dB there before
-(`signoff sim` of conv on d5e6a0b, the second on the map's copy of the configuration). The
-supply current at tt is 8.40 mA (power).
+| Point | gain_db | drop_first_db | drop_db | x_cm_large_mv |
+|---|---|---|---|---|
+| tt | 13.908 | 0.961 | 0.826 | 182 |
+| ss_cold | 11.686 | 2.615 | 2.316 | 382 |
+| ff_hot | 14.134 | 0.683 | 0.537 | 76 |
+| fs, 85 C, 1.62 V, R and C high | 9.574 | 0.693 | 0.745 | 160 |
+
+The table gives conv on 5783178 (`signoff sim signoff/felspar_mix.toml conv --corner tt`,
+likewise at ss_cold and ff_hot, and at fs, 85 C, 1.62 V on the copy of the configuration). On
+d5e6a0b conv gave 13.005, 9.532, 14.608 and 8.302 dB, so the gain over these four points now spans 4.56 dB against 6.31 dB. The drop at ss_cold is missed: the
+common mode of X falls up to 382 mV after the step, and over the attempts in
+`signoff/pending` the gain at -20 dBm moved by 0.3 dB while the small-signal gain moved by
+1 dB. The supply current at tt is 8.77 mA
+(power), and the power-down current is at most 1.71 uA, at ff_hot (pdown).
 
 ### The drawn core
 
