@@ -19,7 +19,7 @@ The [datasheet](doc/datasheet.rst) is the user guide, with the main curves.
  tip/tin ─ res_high_po ─ test TGs ─ gmp/gmn,  pin hold TGs ─ vcm                     ▼
  [core: LO TGs ─ X ─ C_H,  S1/S2 ─ C_R1/C_R2,  R1/R2 ─ C_B,  Z1/Z2 short and to vcm]─ bp/bn ─[sfbuf]─ ifp/ifn
  clk ─[clkin]─ ck, ckd ─[phase_seq]─ s1 s2 r1 r2 z1 z2 smp lo_hold gm_off tsw ─[phdrv]─ gate pairs
- en, tmode ──────────────────┘      [cmgen: vbp, LVT constant-g_m core for B, replicas]─ vcm, biases
+ en, tmode ──────────────────┘      [cmgen: vbp, LVT constant-g_m core for A and B, replicas]─ vcm, biases
 ```
 
 ## Results
