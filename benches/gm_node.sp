@@ -37,21 +37,30 @@ op
 let sat_margin = 1e3
 set sat_device = none
 foreach dev xmanp xmann xmbnp xmbnn xmbncp xmbncn
-  let margin = abs(@m.xgm.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xgm.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let vds_now = abs(@m.xgm.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds])
+  let vdsat_now = abs(@m.xgm.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  echo "headroom: $dev V_DS $&vds_now V, V_Dsat $&vdsat_now V"
+  let margin = vds_now - vdsat_now
   if margin lt sat_margin
     let sat_margin = margin
     set sat_device = $dev
   end
 end
 foreach dev xmapp xmapn
-  let margin = abs(@m.xgm.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xgm.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let vds_now = abs(@m.xgm.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds])
+  let vdsat_now = abs(@m.xgm.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  echo "headroom: $dev V_DS $&vds_now V, V_Dsat $&vdsat_now V"
+  let margin = vds_now - vdsat_now
   if margin lt sat_margin
     let sat_margin = margin
     set sat_device = $dev
   end
 end
 foreach dev xmhap xmhan xmbpp xmbpn xmbpcp xmbpcn
-  let margin = abs(@m.xgm.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xgm.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
+  let vds_now = abs(@m.xgm.{$dev}.msky130_fd_pr__pfet_01v8[vds])
+  let vdsat_now = abs(@m.xgm.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
+  echo "headroom: $dev V_DS $&vds_now V, V_Dsat $&vdsat_now V"
+  let margin = vds_now - vdsat_now
   if margin lt sat_margin
     let sat_margin = margin
     set sat_device = $dev

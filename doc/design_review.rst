@@ -270,3 +270,73 @@ skewed process included. The cases below are those of the transconductor and its
        stays open until the reference follows f C.
      - ``gm_node`` (``gm_stack_current``), ``startup``, ``wake``; the map of G_m/C_R in the
        README.
+
+Headroom at 1.62 V
+~~~~~~~~~~~~~~~~~~
+
+The budget gives V_DS over V_Dsat (in V) of each input, cascode and header of A and B at the
+operating point, from gm_node's headroom lines (``signoff sim ... gm_node --samples 0`` at
+ss_cold and fs_hot, and at the crossings ss, -40 C, 1.62 V, R and C low and ff, 85 C, 1.62 V on
+copies of the configuration, on the circuit of bc8c084). Each side has the same figures. The
+switch column is the largest V_DS of the footers and of B's power switches, in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - I_A, I_B (mA)
+     - A N input
+     - A P input
+     - A header
+     - B P input
+     - B P cascode
+     - B N cascode
+     - B N input
+     - Switches
+   * - ss_cold
+     - 1.27, 0.342
+     - 0.730 / 0.079
+     - 0.666 / 0.202
+     - 0.206 / 0.098
+     - 0.261 / 0.112
+     - 0.619 / 0.145
+     - 0.416 / 0.109
+     - 0.290 / 0.063
+     - 9.7
+   * - ss, -40 C, R and C low
+     - 1.68, 0.459
+     - 0.744 / 0.087
+     - 0.646 / 0.234
+     - 0.207 / 0.109
+     - 0.258 / 0.126
+     - 0.602 / 0.164
+     - 0.395 / 0.119
+     - 0.321 / 0.068
+     - 13.1
+   * - ff, 85 C, R and C low
+     - 2.24, 0.640
+     - 0.617 / 0.143
+     - 0.666 / 0.417
+     - 0.303 / 0.151
+     - 0.390 / 0.187
+     - 0.588 / 0.248
+     - 0.308 / 0.209
+     - 0.270 / 0.118
+     - 15.6
+   * - fs, 85 C, R and C high
+     - 1.83, 0.502
+     - 0.707 / 0.136
+     - 0.558 / 0.417
+     - 0.326 / 0.140
+     - 0.295 / 0.175
+     - 0.609 / 0.230
+     - 0.355 / 0.195
+     - 0.312 / 0.110
+     - 11.7
+
+The least margin at DC is 97 mV (A's header at ss, -40 C, R and C low), and B's N cascode
+keeps 100 mV at ff, 85 C, 1.62 V. At the peaks of a -20 dBm input the gm nodes swing about
+0.1 V around B's output level, which leaves B's N side 10 to 30 mV at the hot points
+(scratch transients on the circuit of d5e6a0b, before A's bias moved to the LVT core); those
+peaks were not run on this circuit.
+

@@ -122,8 +122,13 @@ def main():
             plain = [float(v["value"]) for v in found if v["row"] == row["name"] and v["where"] == corner]
             samples = [float(v["value"]) for v in found
                        if v["row"] == row["name"] and v["where"].startswith(f"{corner} sample")]
+            shifted = [(v["where"].split(" ", 1)[1], float(v["value"])) for v in found
+                       if v["row"] == row["name"] and v["where"].startswith(f"{corner} ")
+                       and not v["where"].startswith(f"{corner} sample")]
             if plain:
                 cells.append(f"{plain[0]:.4g}")
+            elif shifted:
+                cells.append(", ".join(f"{value:.4g} at {where}" for where, value in shifted))
             elif samples:
                 cells.append(f"{min(samples):.4g} to {max(samples):.4g} ({len(samples)} samples)")
             else:

@@ -25,77 +25,80 @@ The [datasheet](doc/datasheet.rst) is the user guide, with the main curves.
 ## Results
 
 Every figure below comes from `signoff run signoff/felspar_mix.toml` in one run of `.ci/run`
-in a fresh clone of commit 65f58c2, at the three corners of the specification: tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
-The sampling core is the extracted layout with its transistor fingers merged, and every other
-block is its schematic; the schematic blocks keep their estimated wire loads. The rows down
-to atten_25m are the specification's (nf_dsb and atten_25m are stretch rows), and the rows
-after them are the project's own design targets. `signoff/pending` lists every row that is
-not met, with its best figure and its attempts. The analog circuit is that of the CI run of
-6466ccb; the sequencer's start period and split sample decode moved the whole circuit's
-figures slightly (gain by at most 0.002 dB, drop by at most 0.009 dB, vcm_settle by at most
-0.4 mV) and the phase gap by 0.05 to 0.26 ns. model_agreement and atten_25m come from
-the real-number model at tt against the transistors' small-signal window in the same bench,
-seq_bench from the sequencer's bench and reset test in Icarus, and the seq slack and
-violation rows from the stock OpenROAD flow at its slow and fast corners. Phase margins come from the
-loop gain in .ac, broken at one point in the bench's own copy of the gm netlist. The noise
-figure is an estimate from .noise plus kT/C. The table is printed by
-`scripts/results_table.py` from the run's `values.csv`. The transconductor has been rebuilt
-since that run; its rows and its map over the range are in the section Transconductor and
-bias, from `signoff sim` runs on 5783178.
+in a fresh clone of commit bc8c084, at the four corners: tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C) of the
+specification, and fs_hot (fs, 1.62 V, 85 C, high R and C), where the map of the range puts
+the lowest gain. The sampling core is the extracted layout with its transistor fingers
+merged, and every other block is its schematic; the schematic blocks keep their estimated
+wire loads. The rows down to atten_25m are the specification's (nf_dsb and atten_25m are
+stretch rows), and the rows after them are the project's own design targets. gain_ss_hot
+and drop_ss_hv run at ss_cold with the temperature or the supply moved to the crossing of
+the map that they hold. `signoff/pending` lists every row that is not met, with its best
+figure and its attempts. model_agreement and atten_25m come from the real-number model at tt
+against the transistors' small-signal window in the same bench, seq_bench from the
+sequencer's bench and reset test in Icarus, and the seq slack and violation rows from the
+stock OpenROAD flow at its slow and fast corners. Phase margins come from the loop gain in
+.ac, broken at one point in the bench's own copy of the gm netlist. The noise figure is an
+estimate from .noise plus kT/C. The table is printed by `scripts/results_table.py` from the
+run's `values.csv`.
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| function_tt | conv.gain_db | ≥ 8 dB | 13.38 | – | – |
-| conv_gain | conv.gain_db | ≥ 8 dB | 13.38 | 9.285 | 13.8 |
-| s11 | s11.s11_db | ≤ -8 dB | -13.11 | -10.41 | -15.64 |
-| gain_drop | conv.drop_db | ≤ 1 dB | 0.915 | 0.324 | 0.635 |
-| vcm_settle | wake.vcm_err_mv | ≤ 10 mV | 0.694 | 5 | 0.1852 |
-| igm_settle | wake.igm_err_pct | ≤ 2 % | 0.0001929 | 0.001369 | 8.995e-05 |
-| supply_current | power.idd_ma | ≤ 12 mA | 8.837 | – | – |
-| pd_current | pdown.idd_ua | ≤ 5 uA | 0.01625 | 0.00868 | 1.681 |
-| a1 | tmode.a1 | ≥ 0.35625 ≤ 0.39375 | 0.3794 | 0.3804 | 0.3808 |
-| a2 | tmode.a2 | ≥ 0.63365 ≤ 0.70035 | 0.6583 | 0.6584 | 0.6562 |
-| a1_mismatch | tmode.a1 | ≥ 0.35625 ≤ 0.39375 | 0.3785 to 0.3822 (10 samples) | – | – |
-| a2_mismatch | tmode.a2 | ≥ 0.63365 ≤ 0.70035 | 0.6564 to 0.6589 (10 samples) | – | – |
-| model_agreement | model.gain_err_db | ≤ 1 dB | 0.539 | – | – |
-| match_stability | loop.pm_deg | ≥ 45 deg | 87.97 | 90.78 | 91.83 |
-| bias_loop_stability | loop.pm_bias_deg | ≥ 45 deg | 77.73 | 69.2 | 91.3 |
-| bias_startup | startup.ratio | ≥ 0.98 ≤ 1.02 | 1 | 1 | 1 |
-| seq_bench | seq.failures | ≤ 0 | 0 | – | – |
-| seq_setup_slack | flow.setup_slack_ns | ≥ 0 ns | 0.78 | – | – |
-| seq_hold_slack | flow.hold_slack_ns | ≥ 0 ns | 0.21 | – | – |
-| seq_route_violations | flow.violations | ≤ 0 | 0 | – | – |
-| nf_dsb | noise.nf_db | ≤ 8 dB | 10.07 | 8.892 | 11.72 |
-| atten_25m | model.atten_db | ≥ 15 dB | 14.57 | – | – |
-| running_a1 | conv.a1_run | ≥ 0.3 | 0.2655 | 0.2503 | 0.2225 |
-| running_a2 | conv.a2_run | ≥ 0.63365 ≤ 0.70035 | 0.6596 | 0.6926 | 0.6595 |
-| test_isolation | tiso.r_test_mohm | ≥ 16 Mohm | 3.475e+04 | 4.001e+04 | 31.94 |
-| wake_vcm_final | wake.vcm_drift_mv | ≤ 2.5 mV | 0.033 | 0.165 | 0.6302 |
-| wake_igm_final | wake.igm_drift_pct | ≤ 0.5 % | 0.0001157 | 7.401e-05 | 0.0001462 |
-| seq_running | wake.seq_running | ≥ 1 | 1 | 1 | 1 |
-| lodrv_supply | power.lodrv_ma | ≤ 2.6 mA | 1.883 | – | – |
-| phdrv_supply | power.phdrv_ma | ≤ 0.45 mA | 0.3189 | – | – |
-| gm_cp | gm_node.cp_ff | ≤ 100 fF | 92.3 | 93.59 | 94.64 |
-| gm_rout | gm_node.rout_kohm | ≥ 5 kohm | 6.025 | 19.44 | 2.354 |
-| gm_leak | gm_node.leak_ms | ≤ 0.4 mS | 0.526 | 0.4749 | 0.6666 |
-| gm_header_margin | gm_node.hdr_margin_mv | ≥ 50 mV | 147.9 | -15.02 | 120.9 |
-| gm_stack_current | gm_node.istack_err_pct | ≤ 5 % | 9.294 | 25.63 | 8.471 |
-| gm_vcm | gm_node.vcm_err_mv | ≤ 5 mV | 0.003163 | 0.00472 | 0.002628 |
-| gm_vcm_mismatch | gm_node.vcm_err_mv | ≤ 5 mV | 0.8528 to 3.92 (10 samples) | – | – |
-| gm_offset | gm_offset.vos_mv | ≤ 80 mV | 1.293 to 14.86 (10 samples) | – | – |
-| core_zreset | core_reset.zres_pct | ≤ 0.1 % | 0.04447 | 0.03886 | 0.05659 |
-| core_settle | core_reset.settle_pct | ≤ 0.1 % | 0.00318 | 0.01442 | 0.007253 |
-| clkin_delay_min | clkin.d_ns | ≥ 0.3 ns | 0.7479 | 1.183 | 0.573 |
-| clkin_delay_max | clkin.d_ns | ≤ 1.5 ns | 0.7479 | 1.183 | 0.573 |
-| lodrv_current | lodrv.idd_ma | ≤ 2.6 mA | 1.886 | – | – |
-| lodrv_gap | lodrv.gap_ps | ≤ 0 ps | 0 | 0 | 0 |
-| lodrv_swing | lodrv.swing_pct | ≥ 90 % | 107.7 | 109.4 | 106.2 |
-| lodrv_hold | lodrv.hold_ok | ≥ 1 | 1 | 1 | 1 |
-| sfbuf_gain | sfbuf.gain | ≥ 0.9 | 0.939 | 0.949 | 0.927 |
-| sfbuf_settle | sfbuf.settle_ns | ≤ 3 ns | 4.068 | 4.107 | 2.161 |
-| sfbuf_headroom | sfbuf.headroom_mv | ≥ 150 mV | 599.5 | 246 | 905.3 |
-| phase_gap | overlap.gap_ns | ≥ 0 ns | 0.66 | 1.115 | 0.475 |
+| Row | Figure | Limit | tt | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|---|
+| function_tt | conv.gain_db | ≥ 8 dB | 13.91 | – | – | – |
+| conv_gain | conv.gain_db | ≥ 8 dB | 13.91 | 11.69 | 14.13 | 9.574 |
+| s11 | s11.s11_db | ≤ -8 dB | -14.13 | -11.6 | -17.91 | -10.84 |
+| gain_drop | conv.drop_db | ≤ 1 dB | 0.826 | 2.316 | 0.537 | 0.745 |
+| vcm_settle | wake.vcm_err_mv | ≤ 10 mV | 0.8801 | 0.855 | 1.421 | 6.928 |
+| igm_settle | wake.igm_err_pct | ≤ 2 % | 0.001095 | 0.02001 | 0.007002 | 0.03654 |
+| supply_current | power.idd_ma | ≤ 12 mA | 8.773 | – | – | – |
+| pd_current | pdown.idd_ua | ≤ 5 uA | 0.0162 | 0.008657 | 1.707 | 0.3639 |
+| a1 | tmode.a1 | ≥ 0.35625 ≤ 0.39375 | 0.3782 | 0.3797 | 0.381 | 0.3844 |
+| a2 | tmode.a2 | ≥ 0.63365 ≤ 0.70035 | 0.6588 | 0.6589 | 0.6562 | 0.6558 |
+| a1_mismatch | tmode.a1 | ≥ 0.35625 ≤ 0.39375 | 0.3761 to 0.3826 (10 samples) | – | – | – |
+| a2_mismatch | tmode.a2 | ≥ 0.63365 ≤ 0.70035 | 0.6559 to 0.6603 (10 samples) | – | – | – |
+| model_agreement | model.gain_err_db | ≤ 1 dB | 0.274 | – | – | – |
+| match_stability | loop.pm_deg | ≥ 45 deg | 88.68 | 87.72 | 92.41 | 94.33 |
+| bias_loop_stability | loop.pm_bias_deg | ≥ 45 deg | 87.12 | 79.56 | 92.13 | 88.29 |
+| bias_startup | startup.ratio | ≥ 0.98 ≤ 1.02 | 1 | 1 | 1 | 1 |
+| seq_bench | seq.failures | ≤ 0 | 0 | – | – | – |
+| seq_setup_slack | flow.setup_slack_ns | ≥ 0 ns | 0.78 | – | – | – |
+| seq_hold_slack | flow.hold_slack_ns | ≥ 0 ns | 0.21 | – | – | – |
+| seq_route_violations | flow.violations | ≤ 0 | 0 | – | – | – |
+| nf_dsb | noise.nf_db | ≤ 8 dB | 9.878 | 7.621 | 11.6 | 10.49 |
+| atten_25m | model.atten_db | ≥ 15 dB | 14.63 | – | – | – |
+| gain_margin | conv.gain_db | ≥ 9.5 dB | 13.91 | 11.69 | 14.13 | 9.574 |
+| gain_drop_met | conv.drop_db | ≤ 1 dB | 0.826 | – | 0.537 | 0.745 |
+| gain_ss_hot | conv.gain_db | ≥ 8 dB | – | 10.01 at temp=85 | – | – |
+| drop_ss_hv | conv.drop_db | ≤ 1 dB | – | 1.138 at vdd=1.98 | – | – |
+| running_a1 | conv.a1_run | ≥ 0.3 | 0.2698 | 0.2916 | 0.2348 | 0.3027 |
+| running_a2 | conv.a2_run | ≥ 0.63365 ≤ 0.70035 | 0.6603 | 0.6631 | 0.6594 | 0.6583 |
+| test_isolation | tiso.r_test_mohm | ≥ 16 Mohm | 3.401e+04 | 4.009e+04 | 36.08 | 145.1 |
+| wake_vcm_final | wake.vcm_drift_mv | ≤ 2.5 mV | 0.232 | 0.3 | 0.5764 | 0.9949 |
+| wake_igm_final | wake.igm_drift_pct | ≤ 0.5 % | 0.001052 | 0.0005583 | 0.002668 | 0.002341 |
+| seq_running | wake.seq_running | ≥ 1 | 1 | 1 | 1 | 1 |
+| lodrv_supply | power.lodrv_ma | ≤ 2.6 mA | 1.883 | – | – | – |
+| phdrv_supply | power.phdrv_ma | ≤ 0.45 mA | 0.3198 | – | – | – |
+| gm_cp | gm_node.cp_ff | ≤ 100 fF | 90.93 | 90.83 | 93.14 | 94.81 |
+| gm_rout | gm_node.rout_kohm | ≥ 5 kohm | 7.382 | 13.89 | 3.305 | 7.973 |
+| gm_leak | gm_node.leak_ms | ≤ 0.4 mS | 0.5042 | 0.472 | 0.5983 | 0.5178 |
+| gm_sat_margin | gm_node.sat_margin_mv | ≥ 50 mV | 151.3 | 108.6 | 85.14 | 119.9 |
+| gm_switch_vds | gm_node.switch_vds_mv | ≤ 20 mV | 10.57 | 9.73 | 14.46 | 11.7 |
+| gm_stack_current | gm_node.istack_err_pct | ≤ 5 % | 0.2856 | 0.6507 | 5.122 | 0.3047 |
+| gm_vcm | gm_node.vcm_err_mv | ≤ 5 mV | 0.00311 | 0.004204 | 0.001892 | 0.00587 |
+| gm_vcm_mismatch | gm_node.vcm_err_mv | ≤ 5 mV | 0.1948 to 3.731 (10 samples) | – | – | – |
+| gm_offset | gm_offset.vos_mv | ≤ 80 mV | 0.5276 to 11.84 (10 samples) | – | – | – |
+| core_zreset | core_reset.zres_pct | ≤ 0.1 % | 0.04447 | 0.03886 | 0.05659 | 0.05075 |
+| core_settle | core_reset.settle_pct | ≤ 0.1 % | 0.00318 | 0.01442 | 0.007253 | 0.006457 |
+| clkin_delay_min | clkin.d_ns | ≥ 0.3 ns | 0.7479 | 1.183 | 0.573 | 0.9428 |
+| clkin_delay_max | clkin.d_ns | ≤ 1.5 ns | 0.7479 | 1.183 | 0.573 | 0.9428 |
+| lodrv_current | lodrv.idd_ma | ≤ 2.6 mA | 1.886 | – | – | – |
+| lodrv_gap | lodrv.gap_ps | ≤ 0 ps | 0 | 0 | 0 | 0 |
+| lodrv_swing | lodrv.swing_pct | ≥ 90 % | 107.7 | 109.4 | 106.2 | 107.7 |
+| lodrv_hold | lodrv.hold_ok | ≥ 1 | 1 | 1 | 1 | 1 |
+| sfbuf_gain | sfbuf.gain | ≥ 0.9 | 0.9371 | 0.9481 | 0.9244 | 0.9208 |
+| sfbuf_settle | sfbuf.settle_ns | ≤ 3 ns | 4.139 | 4.147 | 2.085 | 4.232 |
+| sfbuf_headroom | sfbuf.headroom_mv | ≥ 150 mV | 599.5 | 246 | 905.3 | 666.1 |
+| phase_gap | overlap.gap_ns | ≥ 0 ns | 0.66 | 1.115 | 0.475 | 0.77 |
 
 The drawn core's own configuration (`signoff run signoff/felspar_mix_core.toml`, SIGNOFF
 PASS in the same CI run) adds core_a1 and core_a2, core_tmode on the extracted core alone
@@ -103,13 +106,14 @@ with the limits of a1 and a2: a1 0.3816, 0.3809 and 0.3832 and a2 0.6579, 0.6585
 at tt, ss_cold and ff_hot, with zero DRC errors in KLayout's and Magic's decks, an LVS match
 and the planted layout fault caught by LVS.
 
-The plot is drawn by `felspar.plot` from the tt conv runs of the same CI run: the held
-samples of both windows and the spectrum of the small-signal window.
+The plot is drawn by `felspar.plot` from the tt conv run of the same CI run: the held
+samples of the small-signal window and of the later -20 dBm window, and the spectrum of the
+small-signal window.
 
 ![IF samples and spectrum at tt](doc/conv_tt.png)
 
-At tt the two other tones of the small-signal window read 10.56 dB at 6.25 MHz and 5.94 dB at
-12.5 MHz, and the fit puts the running poles at 0.266 and 0.660 (same run). The lone-tone
+At tt the two other tones of the small-signal window read 11.07 dB at 6.25 MHz and 6.43 dB at
+12.5 MHz, and the fit puts the running poles at 0.270 and 0.660 (same run). The lone-tone
 run (`signoff sim signoff/felspar_mix.toml conv_alone --corner tt` on the circuit of
 e4cfb08) gives 13.095 dB at 1.5625 MHz against 13.059 dB with all three tones in a conv run
 of the same circuit and bench settings, so the two other tones move the specification's
@@ -126,53 +130,49 @@ current 0.0001, 0.0017 and 0.0002 % from it, at tt, ss_cold and ff_hot, against 
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench at the six crossings of the ranges, and
-`scripts/results_table.py --crossings` prints the table. Every block that changed since the
-first crossings ran again on the final circuit of d035c68 (`scripts/crossings.py --benches`
-with gm_node, core_reset, overlap, sfbuf, pdown, tmode and conv, then with tiso, s11, loop
-and startup; folders `build/signoff/<crossing>.sim.<bench>`). overlap and tmode ran again
-with the sequencer of 2f83173 (`scripts/crossings.py --benches overlap tmode`), and their
-rows below come from that run; the other rows keep the sequencer before it. A row missed at a crossing that is not
-missed at a corner is listed in `signoff/pending` (item crossing_misses).
+`make crossings` runs each block's shortest bench at the ten crossings of the ranges, and
+`scripts/results_table.py --crossings` prints the table. Every bench ran again on the circuit
+of 70439a2, which is the circuit of this README (`make crossings`, folders
+`build/signoff/<crossing>.sim.<bench>`). fs, 85 C, 1.62 V with R and C high is also the
+fourth corner, fs_hot. A row missed at a crossing that is not missed at a corner is listed in
+`signoff/pending` (item crossing_misses), and the crossings with the lowest gain and the
+largest drop that a corner reaches through `at` have rows of their own (gain_ss_hot and
+drop_ss_hv).
 
-| Bench | Row | ss, -40 C, 1.98 V | ff, 85 C, 1.62 V | ss, 85 C, 1.62 V | ff, -40 C, 1.98 V | ff, 85 C, 1.98 V, R and C high | ss, -40 C, 1.62 V, R and C low |
-|---|---|---|---|---|---|---|---|
-| gm_node | gm_cp | 93.51 | 94.06 | 94.71 | 90.2 | 93.67 | 92.52 |
-| gm_node | gm_rout | 17.45 | 2.533 | 7.14 | 4.461 | 3.103 | 16.06 |
-| gm_node | gm_leak | 0.4775 | 0.6489 | 0.5246 | 0.5451 | 0.6108 | 0.4752 |
-| gm_node | gm_header_margin | 282.4 | -53.87 | -26.8 | 398.9 | 440.4 | -61.88 |
-| gm_node | gm_stack_current | 9.037 | 26.59 | 20.97 | 7.338 | 3.955 | 47.26 |
-| gm_node | gm_vcm | 0.003547 | 0.0005854 | 0.005572 | 0.002517 | 0.004355 | 0.004162 |
-| core_reset | core_zreset | 0.0427 | 0.04521 | 0.06311 | 0.05523 | 0.04582 | 0.04221 |
-| core_reset | core_settle | 0.001549 | 0.005486 | 0.04333 | 0.001853 | 0.005666 | 0.001323 |
-| overlap | phase_gap | 0.59 | 0.75 | 0.955 | 0.465 | 0.475 | 1.115 |
-| sfbuf | sfbuf_gain | 0.9534 | 0.9242 | 0.9351 | 0.9448 | 0.9277 | 0.9487 |
-| sfbuf | sfbuf_settle | 4.074 | 3.709 | 4.167 | 2.956 | 3.311 | 3.181 |
-| sfbuf | sfbuf_headroom | 614.3 | 536.4 | 401.9 | 783.3 | 998.5 | 194.5 |
-| pdown | pd_current | 0.008832 | 0.775 | 0.02248 | 0.01235 | 1.68 | 0.008592 |
-| tmode | a1 | 0.378 | 0.3814 | 0.3792 | 0.3766 | 0.3801 | 0.3808 |
-| tmode | a2 | 0.6595 | 0.656 | 0.6587 | 0.6588 | 0.6578 | 0.657 |
-| conv | function_tt | 13.71 | 11.38 | 7.572 | 16.49 | 9.021 | 11.31 |
-| conv | conv_gain | 13.71 | 11.38 | 7.572 | 16.49 | 9.021 | 11.31 |
-| conv | gain_drop | 1.356 | 0.67 | 0.212 | 0.914 | 0.758 | 0.666 |
-| conv | running_a1 | 0.2852 | 0.2388 | 0.3013 | 0.2401 | 0.2525 | 0.2285 |
-| conv | running_a2 | 0.6593 | 0.6594 | 0.6625 | 0.6597 | 0.6609 | 0.6784 |
-| tiso | test_isolation | 4e+04 | 30.82 | 92.39 | 3.97e+04 | 30.61 | 4.001e+04 |
-| s11 | s11 | -11.04 | -15.78 | -10.25 | -14.87 | -11.41 | -13.33 |
-| loop | match_stability | 86.99 | 94.16 | 91.11 | 86.6 | 97.74 | 88.55 |
-| loop | bias_loop_stability | 54.67 | 92.76 | 87.77 | 86.2 | 89.78 | 73.3 |
-| startup | bias_startup | 1 | 1 | 1 | 1 | 1 | 1 |
-
-lodrv and clkin have not changed since the circuit of e4cfb08, where `make crossings` gave:
-
-| Bench | Row | ss, -40 C, 1.98 V | ff, 85 C, 1.62 V | ss, 85 C, 1.62 V | ff, -40 C, 1.98 V | ff, 85 C, 1.98 V, R and C high | ss, -40 C, 1.62 V, R and C low |
-|---|---|---|---|---|---|---|---|
-| lodrv | lodrv_current | 2.051 | 1.726 | 1.695 | 2.039 | 2.154 | 1.604 |
-| lodrv | lodrv_gap | 0 | 0 | 0 | 0 | 0 | 0 |
-| lodrv | lodrv_swing | 108.1 | 107.2 | 108 | 107.1 | 106.2 | 109.5 |
-| lodrv | lodrv_hold | 1 | 1 | 1 | 1 | 1 | 1 |
-| clkin | clkin_delay_min | 0.6569 | 0.8434 | 1.139 | 0.5011 | 0.573 | 1.183 |
-| clkin | clkin_delay_max | 0.6569 | 0.8434 | 1.139 | 0.5011 | 0.573 | 1.183 |
+| Bench | Row | ss, -40 C, 1.98 V | ff, 85 C, 1.62 V | ss, 85 C, 1.62 V | ff, -40 C, 1.98 V | ff, 85 C, 1.98 V, R and C high | ss, -40 C, 1.62 V, R and C low | sf, 85 C, 1.62 V, R and C high | fs, 85 C, 1.62 V, R and C high | sf, -40 C, 1.98 V, R and C low | fs, -40 C, 1.98 V, R and C low |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| gm_node | gm_cp | 89.63 | 93.45 | 93.93 | 88.33 | 91.17 | 90.75 | 90.64 | 94.81 | 86.78 | 90.82 |
+| gm_node | gm_rout | 13.34 | 3.634 | 12.36 | 3.512 | 4.315 | 11.21 | 7.87 | 7.973 | 6.522 | 6.362 |
+| gm_node | gm_leak | 0.4677 | 0.5861 | 0.4913 | 0.5663 | 0.5535 | 0.4802 | 0.4986 | 0.5178 | 0.4932 | 0.5145 |
+| gm_node | gm_sat_margin | 138.8 | 99.61 | 130.9 | 139.3 | 122.7 | 97.09 | 96.33 | 119.9 | 115.4 | 151.2 |
+| gm_node | gm_switch_vds | 7.395 | 15.6 | 13.38 | 9.709 | 10.9 | 13.13 | 12.7 | 11.7 | 9.88 | 8.821 |
+| gm_node | gm_stack_current | 3.882 | 3.926 | 0.958 | 5.404 | 8.381 | 2.311 | 3.443 | 0.3047 | 1.28 | 3.939 |
+| gm_node | gm_vcm | 0.003492 | 0.002092 | 0.00478 | 0.002495 | 0.000786 | 0.003786 | 0.004579 | 0.00587 | 0.002527 | 0.002833 |
+| tiso | test_isolation | 4.007e+04 | 35.62 | 92.05 | 3.977e+04 | 35.54 | 4.009e+04 | 21.92 | 145.1 | 3.989e+04 | 4.007e+04 |
+| s11 | s11 | -12.01 | -17.46 | -10.54 | -18.41 | -11.03 | -16.36 | -10.5 | -10.84 | -16.37 | -16.96 |
+| loop | match_stability | 85.73 | 94.99 | 91.04 | 88.86 | 95.94 | 85.48 | 93.17 | 94.33 | 85.24 | 84.42 |
+| loop | bias_loop_stability | 76.51 | 91.88 | 81.53 | 91.39 | 92.37 | 79.2 | 89.27 | 88.29 | 86.26 | 84.61 |
+| startup | bias_startup | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| core_reset | core_zreset | 0.0427 | 0.04521 | 0.06311 | 0.05523 | 0.04582 | 0.04221 | 0.03822 | 0.05075 | 0.05546 | 0.05277 |
+| core_reset | core_settle | 0.001549 | 0.005486 | 0.04333 | 0.001853 | 0.005666 | 0.001323 | 0.002264 | 0.006457 | 0.002269 | 0.003707 |
+| lodrv | lodrv_current | 2.053 | 1.725 | 1.699 | 2.039 | 2.153 | 1.607 | 1.687 | 1.74 | 2.025 | 2.067 |
+| lodrv | lodrv_gap | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lodrv | lodrv_swing | 108.1 | 107.2 | 107.9 | 107 | 106.2 | 109.4 | 107.9 | 107.7 | 107.7 | 107.5 |
+| lodrv | lodrv_hold | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| clkin | clkin_delay_min | 0.6569 | 0.8434 | 1.139 | 0.5011 | 0.573 | 1.183 | 1.019 | 0.9428 | 0.6015 | 0.5468 |
+| clkin | clkin_delay_max | 0.6569 | 0.8434 | 1.139 | 0.5011 | 0.573 | 1.183 | 1.019 | 0.9428 | 0.6015 | 0.5468 |
+| overlap | phase_gap | 0.59 | 0.75 | 0.955 | 0.465 | 0.475 | 1.115 | 0.915 | 0.77 | 0.555 | 0.475 |
+| sfbuf | sfbuf_gain | 0.9514 | 0.9225 | 0.9322 | 0.9433 | 0.9258 | 0.949 | 0.9277 | 0.9208 | 0.9519 | 0.9448 |
+| sfbuf | sfbuf_settle | 4.16 | 3.681 | 4.213 | 2.874 | 3.267 | 3.288 | 4.238 | 4.232 | 3.979 | 3.619 |
+| sfbuf | sfbuf_headroom | 614.3 | 536.4 | 401.9 | 783.3 | 998.5 | 194.5 | 366.7 | 666.1 | 522.3 | 825.3 |
+| pdown | pd_current | 0.008779 | 0.8006 | 0.02338 | 0.012 | 1.707 | 0.008672 | 0.04394 | 0.3639 | 0.008874 | 0.01016 |
+| tmode | a1 | 0.3774 | 0.3822 | 0.3839 | 0.3751 | 0.3798 | 0.3804 | 0.3823 | 0.3844 | 0.3758 | 0.3787 |
+| tmode | a2 | 0.6598 | 0.6561 | 0.6566 | 0.6594 | 0.6581 | 0.6573 | 0.6578 | 0.6558 | 0.6593 | 0.6576 |
+| conv | function_tt | 14.27 | 12.59 | 10.01 | 16.08 | 10.85 | 14.83 | 10.08 | 9.574 | 16.8 | 17.56 |
+| conv | conv_gain | 14.27 | 12.59 | 10.01 | 16.08 | 10.85 | 14.83 | 10.08 | 9.574 | 16.8 | 17.56 |
+| conv | gain_drop | 1.138 | 0.675 | 0.961 | 0.793 | 0.612 | 1.947 | 0.824 | 0.745 | 0.875 | 0.94 |
+| conv | running_a1 | 0.3069 | 0.2427 | 0.3223 | 0.2411 | 0.2616 | 0.2443 | 0.3362 | 0.3027 | 0.2507 | 0.2515 |
+| conv | running_a2 | 0.6588 | 0.6593 | 0.6577 | 0.6595 | 0.6609 | 0.6617 | 0.6599 | 0.6583 | 0.6603 | 0.6592 |
 
 ### Transconductor and bias
 
@@ -373,20 +373,20 @@ CI runs `bash .ci/run`, which installs the Python packages, prints `signoff/pend
 
 ## Run time
 
-The CI run of 65f58c2 (`.ci/run` in a fresh clone with an empty HOME, on 8 cores of an
-otherwise quiet machine) took 4 min 22 s of wall time and 19.3 CPU-minutes for the whole
+The CI run of bc8c084 (`.ci/run` in a fresh clone with an empty HOME, on 8 cores of an
+otherwise quiet machine) took 5 min 50 s of wall time and 28.0 CPU-minutes for the whole
 script, measured with the shell's `time`. The command benches print their own CPU time, and
 the rest is the sum over the builds, the other benches, their corners and mismatch samples,
 the planted faults, the drawn core's configuration and pytest.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| conv (woken and settled runs) | 6 | 5.1 |
-| wake (woken and reference runs) | 6 | 5.2 |
-| flow (the stock OpenROAD flow on two cores) | 1 | 1.4 |
-| model (block simulations and the transistors' small-signal window; the model in Icarus not counted) | 6 | 1.0 |
-| every other bench, the builds, the faults, the core's configuration and pytest | | 6.6 |
-| all | | 19.3 |
+| conv (one run from enable with the level step; four corners and the two crossing rows) | 6 | 11.3 |
+| wake (woken and reference runs side by side) | 4 | 6.2 |
+| flow (the stock OpenROAD flow on two cores) | 1 | 1.3 |
+| model (block simulations and the transistors' small-signal window; the model in Icarus not counted) | 1 | 1.3 |
+| every other bench, the builds, the faults, the core's configuration and pytest | | 7.9 |
+| all | | 28.0 |
 
 That is well within the 190 CPU-minutes and 30 minutes that CI must keep to on a 2-core
 machine. The co-simulated sequencer's XSPICE devices make ngspice cut its truncation-error
