@@ -203,7 +203,7 @@ failing case, its severity, the fix and the row or run that covers it. Open case
      - ``wake`` and the whole-circuit benches.
    * - CI took 270 CPU-minutes.
      - major
-     - conv runs its woken and settled windows side by side, wake runs its 1 us woken run beside
+     - conv ran its woken and settled windows side by side (it now makes one run with a level step), wake runs its 1 us woken run beside
        a 1.5 us reference, pdown and power are short, and the extracted core's fingers are merged. conv
        and wake keep ngspice's default trtol, which the co-simulated sequencer's XSPICE
        devices had cut to 1, with a 20 ps largest step; tmode and overlap use KLU. The CI
@@ -270,6 +270,35 @@ skewed process included. The cases below are those of the transconductor and its
        stays open until the reference follows f C.
      - ``gm_node`` (``gm_stack_current``), ``startup``, ``wake``; the map of G_m/C_R in the
        README.
+   * - A's header follows the standard-Vt reference, so A's gain moves 2.3 dB over the map
+       and A's header was 6.5 to 13.4 % from its diode.
+     - major
+     - A's headers are mirrored from a diode that carries one unit's current of the LVT core,
+       held at the header's own V_DS under a copy of A's P input, and R_S is shorter, so that
+       both stages carry more g_m.
+     - ``gm_node`` (``gm_stack_current``); ``conv`` at four corners (``gain_margin``).
+   * - The gain spans 5.7 to 17.8 dB over the range, and three CI corners hide it.
+     - blocker
+     - fs_hot is the fourth corner, gain_margin holds 9.5 dB at every corner, and the worst
+       gain crossing that a corner reaches through ``at`` has its own row. conv_gain is met at
+       every crossing (9.57 to 17.56 dB). The passives still move a resistor-referenced g_m
+       by about 4.5 dB, so the spread stays near 8 dB. A reference that follows f C, clocked
+       from ck, was not built: the block benches settle their bias in .op and .ac, where a
+       switched capacitor is an open circuit, and the 1 MHz tester clock would cut its
+       current a hundredfold.
+     - ``conv`` (``conv_gain``, ``gain_margin``, ``gain_ss_hot``); the crossings table in the
+       README.
+   * - Compression was read from a start far from the switching steady state.
+     - blocker
+     - conv steps the 1.5625 MHz tone from -40 to -20 dBm in the run from enable, in phase,
+       and judges the later of two windows after the step.
+     - ``conv`` (``gain_drop``, ``gain_drop_met``, ``drop_ss_hv``).
+   * - After the step the common mode of X falls up to 382 mV at ss_cold, so the drop reads
+       2.32 dB there and 1.14 and 1.95 dB at two cold crossings.
+     - blocker
+     - Open. Widening B's P input, shortening R_B and lowering vcasn were tried and moved the
+       gain at -20 dBm by 0.3 dB at most. A loop that holds X's common mode is needed.
+     - ``signoff/pending`` (``gain_drop``, ``drop_ss_hv``, crossing_misses).
 
 Headroom at 1.62 V
 ~~~~~~~~~~~~~~~~~~
