@@ -1,4 +1,4 @@
-"""Loop gain of the input match and the R_B self-bias loop"""
+"""Loop gain of the input match, the R_B self-bias loop and the bias loops of cmgen"""
 
 import math
 import os
@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from felspar.loopgain import loop_gain, margins, ringing_pct, read_ac  # noqa: E402
+from felspar.loopgain import below_unity, loop_gain, margins, ringing_pct, read_ac  # noqa: E402
 from felspar.measure import MeasurementError, read_wrdata  # noqa: E402
 
 SPICEINIT = """set ngbehavior=hsa
@@ -17,7 +17,7 @@ set ng_nomodcheck
 set num_threads=1
 """
 
-DECK = """felspar-mix loop gain, input match and R_B self-bias
+DECK = """felspar-mix loop gain, input match, R_B self-bias and cmgen bias loops
 .include {header}
 .include {netlist}
 .include {stimulus}
@@ -43,7 +43,7 @@ istep_n 0 gmn pulse(0 2u 5n 100p 100p 1 2)
 
 * transconductor with its loops opened, bias, and the core sampling on S1 with TG+ held on
 xgm vdd 0 en gm_off rfp rfn gmp gmn vha vcasp vcasn vbb vba ap ap_return rb_return_p rb_return_n gm_open
-xcm vdd 0 en vbp vcasp vcasn vcm vbb vba vha cmgen
+xcm vdd 0 en vbp vcasp vcasn vcm vbb vba vha vqp core_return vbb_return vba_return vha_return cmgen_open
 xcore vdd 0 gmp gmn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd tip tin bp bn core
 rbp bp vcm 1g
 rbn bn vcm 1g
@@ -60,6 +60,16 @@ vbiasp gmp rb_return_p dc 0 ac 0
 vbiasn gmn rb_return_n dc 0 ac 0
 ibiasp 0 rb_return_p dc 0 ac 0
 ibiasn 0 rb_return_n dc 0 ac 0
+* The core is opened at the gate of its mirror copy, and vbb, vba and vha at
+* the gate of the device that each diode connection closes through.
+vcore vqp core_return dc 0 ac 0
+icore 0 core_return dc 0 ac 0
+vloopbb vbb vbb_return dc 0 ac 0
+iloopbb 0 vbb_return dc 0 ac 0
+vloopba vba vba_return dc 0 ac 0
+iloopba 0 vba_return dc 0 ac 0
+vloopha vha vha_return dc 0 ac 0
+iloopha 0 vha_return dc 0 ac 0
 
 .control
 set wr_singlescale=false
@@ -86,6 +96,48 @@ alter @ibiasp[acmag] = 1
 alter @ibiasn[acmag] = 1
 ac dec 50 1e3 1e11
 wrdata bias_current.dat real(i(vbiasp)) imag(i(vbiasp))
+alter @ibiasp[acmag] = 0
+alter @ibiasn[acmag] = 0
+
+* constant-g_m core, voltage then current injection
+alter @vcore[acmag] = 1
+ac dec 50 1e3 1e11
+wrdata core_voltage.dat real(v(vqp)) imag(v(vqp)) real(v(core_return)) imag(v(core_return))
+alter @vcore[acmag] = 0
+alter @icore[acmag] = 1
+ac dec 50 1e3 1e11
+wrdata core_current.dat real(i(vcore)) imag(i(vcore))
+alter @icore[acmag] = 0
+
+* vbb diode, voltage then current injection
+alter @vloopbb[acmag] = 1
+ac dec 50 1e3 1e11
+wrdata vbb_voltage.dat real(v(vbb)) imag(v(vbb)) real(v(vbb_return)) imag(v(vbb_return))
+alter @vloopbb[acmag] = 0
+alter @iloopbb[acmag] = 1
+ac dec 50 1e3 1e11
+wrdata vbb_current.dat real(i(vloopbb)) imag(i(vloopbb))
+alter @iloopbb[acmag] = 0
+
+* vba diode, voltage then current injection
+alter @vloopba[acmag] = 1
+ac dec 50 1e3 1e11
+wrdata vba_voltage.dat real(v(vba)) imag(v(vba)) real(v(vba_return)) imag(v(vba_return))
+alter @vloopba[acmag] = 0
+alter @iloopba[acmag] = 1
+ac dec 50 1e3 1e11
+wrdata vba_current.dat real(i(vloopba)) imag(i(vloopba))
+alter @iloopba[acmag] = 0
+
+* vha diode, voltage then current injection
+alter @vloopha[acmag] = 1
+ac dec 50 1e3 1e11
+wrdata vha_voltage.dat real(v(vha)) imag(v(vha)) real(v(vha_return)) imag(v(vha_return))
+alter @vloopha[acmag] = 0
+alter @iloopha[acmag] = 1
+ac dec 50 1e3 1e11
+wrdata vha_current.dat real(i(vloopha)) imag(i(vloopha))
+alter @iloopha[acmag] = 0
 
 * steps with both loops closed
 tran 2p 4.5n
@@ -97,27 +149,35 @@ wrdata bias_step.dat v(gmp) v(gmn)
 """
 
 
-def open_loops(netlist):
-    """Copy the gm subcircuit as gm_open with the R_F and R_B ends of the loops on ports of their own."""
-    found = re.search(r"^\.subckt gm (.*?)$(.*?)^\.ends\b.*?$", netlist, re.M | re.S | re.I)
+def open_subcircuit(netlist, cell, breaks):
+    """Copy a subcircuit as CELL_open with one terminal of each listed device moved to a port of its own.
+
+    breaks holds (device, terminal, old node, new node), the terminal counted from
+    zero after the device name. Where the driving node is internal, it becomes a
+    port as well.
+    """
+    found = re.search(rf"^\.subckt {cell} (.*?)$(.*?)^\.ends\b.*?$", netlist, re.M | re.S | re.I)
     if not found:
-        raise MeasurementError("the netlist holds no gm subcircuit")
+        raise MeasurementError(f"the netlist holds no {cell} subcircuit")
     ports, body = found.group(1).split(), found.group(2)
-    replaced = {}
-
-    def swap(name, old, new):
-        nonlocal body
-        pattern = re.compile(rf"^({name}\s+\S+\s+){old}(\s)", re.M | re.I)
+    added = []
+    for device, terminal, old, new in breaks:
+        pattern = re.compile(rf"^({device}(?:\s+\S+){{{terminal}}}\s+){old}(\s)", re.M | re.I)
         body, count = pattern.subn(rf"\g<1>{new}\g<2>", body)
-        replaced[name] = count
+        if count != 1:
+            raise MeasurementError(f"{device} with node {old} on terminal {terminal} found {count} times in {cell}")
+        added += [node for node in (old, new) if node not in ports and node not in added]
+    header = f".subckt {cell}_open " + " ".join(ports + added)
+    return f"\n* {cell} with its loops opened for the loop-gain bench\n" + header + body + f".ends {cell}_open\n"
 
-    swap("XRFP", "ap", "ap_return")
-    swap("XRBOP", "gmp", "rb_return_p")
-    swap("XRBON", "gmn", "rb_return_n")
-    if any(count != 1 for count in replaced.values()):
-        raise MeasurementError(f"R_F or R_B not found once in gm: {replaced}")
-    header = ".subckt gm_open " + " ".join(ports + ["ap", "ap_return", "rb_return_p", "rb_return_n"])
-    return netlist + "\n* gm with its loops opened for the loop-gain bench\n" + header + body + ".ends gm_open\n"
+
+def open_loops(netlist):
+    """Copy gm and cmgen with the ends of their loops on ports of their own."""
+    gm = open_subcircuit(netlist, "gm", [("XRFP", 1, "ap", "ap_return"), ("XRBOP", 1, "gmp", "rb_return_p"),
+                                         ("XRBON", 1, "gmn", "rb_return_n")])
+    cmgen = open_subcircuit(netlist, "cmgen", [("XMQP1", 1, "vqp", "core_return"), ("XMQP3", 1, "vbb", "vbb_return"),
+                                               ("XMAPR", 1, "vba", "vba_return"), ("XMHD", 1, "vha", "vha_return")])
+    return netlist + gm + cmgen
 
 
 def run_ngspice(folder, deck):
@@ -131,12 +191,16 @@ def run_ngspice(folder, deck):
         raise MeasurementError(f"ngspice failed, see {folder / 'loop.log'}")
 
 
-def report(prefix, folder, driven, returned):
+def return_ratio(prefix, folder, driven, returned):
     freq, voltage_run = read_ac(folder / f"{prefix}_voltage.dat", [driven, returned])
     freq_current, current_run = read_ac(folder / f"{prefix}_current.dat", ["i"])
     if len(freq) != len(freq_current) or not all(abs(freq / freq_current - 1) < 1e-9):
         raise MeasurementError(f"{prefix}: the two injection runs swept different frequencies")
-    gain = loop_gain(voltage_run[driven], voltage_run[returned], current_run["i"])
+    return freq, loop_gain(voltage_run[driven], voltage_run[returned], current_run["i"])
+
+
+def report(prefix, folder, driven, returned):
+    freq, gain = return_ratio(prefix, folder, driven, returned)
     found = margins(freq, gain)
     if found["bounded"]:
         print(f"loop: {prefix} loop phase stays under 180 degrees of lag up to {freq[-1]:g} Hz, "
@@ -163,6 +227,25 @@ def main():
     print(f"bias_ugf_mhz = {bias['ugf_hz'] / 1e6:.4g}")
     print(f"bias_gain_margin_db = {bias['gm_db']:.2f}")
     print(f"bias_loop_gain_db = {bias_dc:.2f}")
+
+    # constant-g_m core, which must stay below unity gain
+    freq, gain = return_ratio("core", folder, "vqp", "core_return")
+    core = below_unity(freq, gain)
+    if abs(core["dc_phase_deg"]) < 90:
+        raise MeasurementError(f"the core loop is negative feedback at {freq[0]:g} Hz "
+                               f"(phase {core['dc_phase_deg']:.1f} deg), so its break is reversed")
+    print(f"loop: the core loop gain stays below 0 dB up to {freq[-1]:g} Hz, so it has no phase margin "
+          "and is judged by its gain")
+    print(f"core_loop_gain_dc = {core['dc']:.4f}")
+    print(f"core_loop_gain_peak = {core['peak']:.4f}")
+
+    # diode loops of the bias outputs
+    for name in ("vbb", "vba", "vha"):
+        found, dc_db = report(name, folder, name, f"{name}_return")
+        print(f"pm_{name}_deg = {found['pm_deg']:.2f}")
+        print(f"{name}_ugf_mhz = {found['ugf_hz'] / 1e6:.4g}")
+        print(f"{name}_gain_margin_db = {found['gm_db']:.2f}")
+        print(f"{name}_loop_gain_db = {dc_db:.2f}")
 
     # ringing of the closed loops
     step = read_wrdata(folder / "match_step.dat", ["ap", "an"])

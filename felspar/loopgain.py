@@ -115,3 +115,23 @@ def ringing_pct(time, wave, start):
         raise MeasurementError("the disturbance did not move the output")
     opposite = -after[peak:] * np.sign(after[peak])
     return max(0.0, 100 * opposite.max() / abs(after[peak]))
+
+
+def below_unity(freq, gain):
+    """Gain at the lowest frequency and the peak gain of a loop that must never reach unity.
+
+    Such a loop, a constant-g_m core's positive-feedback loop for example, has no
+    unity-gain frequency and so no phase margin. A loop that reaches 0 dB is
+    refused, because it must be judged by its margins instead.
+    """
+    freq, gain = np.asarray(freq, float), np.asarray(gain, complex)
+    if freq.shape != gain.shape or len(freq) < 3:
+        raise MeasurementError("frequency and loop gain differ in length, or hold under three points")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain))) or np.any(np.diff(freq) <= 0):
+        raise MeasurementError("the sweep has a value that is not a number, or frequencies that do not rise")
+    size = np.abs(gain)
+    peak = int(np.argmax(size))
+    if size[peak] >= 1:
+        raise MeasurementError(f"the loop gain reaches {20 * np.log10(size[peak]):.1f} dB near {freq[peak]:.3g} Hz")
+    return {"dc": size[0], "dc_phase_deg": float(np.degrees(np.angle(gain[0]))), "peak": size[peak],
+            "peak_hz": freq[peak]}

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from felspar.loopgain import loop_gain, margins, ringing_pct, read_ac
+from felspar.loopgain import below_unity, loop_gain, margins, ringing_pct, read_ac
 from felspar.measure import MeasurementError
 
 FREQ = np.logspace(3, 11, 801)
@@ -91,6 +91,42 @@ def test_garbled_sweep_fails():
         margins(FREQ, spoiled)
     with pytest.raises(MeasurementError):
         margins(FREQ[:-1], gain)
+
+
+# loops held below unity gain
+
+def test_positive_feedback_core_below_unity():
+    found = below_unity(FREQ, -poles(FREQ, 0.52, 5e7, 2e9))
+    assert found["dc"] == pytest.approx(0.52, rel=1e-3)
+    assert abs(found["dc_phase_deg"]) == pytest.approx(180, abs=0.1)
+    assert found["peak"] == pytest.approx(0.52, rel=1e-3)
+    assert below_unity(FREQ, -poles(FREQ, 0.26, 5e7))["dc"] == pytest.approx(0.26, rel=1e-3)
+
+
+def test_peaking_is_found_above_the_dc_gain():
+    # a resonance with Q = 3 at 100 MHz lifts 0.2 to about 0.6
+    resonance = 1 / (1 - (FREQ / 1e8) ** 2 + 1j * FREQ / 1e8 / 3)
+    found = below_unity(FREQ, -0.2 * resonance)
+    assert found["dc"] == pytest.approx(0.2, rel=1e-3)
+    assert found["peak"] == pytest.approx(0.6, rel=0.02)
+    assert found["peak_hz"] == pytest.approx(1e8, rel=0.05)
+
+
+def test_loop_reaching_unity_is_refused():
+    with pytest.raises(MeasurementError, match="reaches"):
+        below_unity(FREQ, -poles(FREQ, 1.5, 5e7))
+
+
+def test_garbled_sweep_below_unity_fails():
+    gain = -poles(FREQ, 0.5, 5e7)
+    with pytest.raises(MeasurementError):
+        below_unity(FREQ[::-1], gain)
+    spoiled = gain.copy()
+    spoiled[3] = np.inf
+    with pytest.raises(MeasurementError):
+        below_unity(FREQ, spoiled)
+    with pytest.raises(MeasurementError):
+        below_unity(FREQ[:2], gain[:2])
 
 
 # combining the two injections

@@ -38,7 +38,9 @@ figure and its attempts. model_agreement and atten_25m come from the real-number
 against the transistors' small-signal window in the same bench, seq_bench from the
 sequencer's bench and reset test in Icarus, and the seq slack and violation rows from the
 stock OpenROAD flow at its slow and fast corners. Phase margins come from the loop gain in
-.ac, broken at one point in the bench's own copy of the gm netlist. The noise figure is an
+.ac, broken at one point in the bench's own copies of the gm and cmgen netlists. The
+constant-g_m core's loop is positive feedback and stays below unity gain, so it is judged by
+its loop gain instead of a phase margin. The noise figure is an
 estimate from .noise plus kT/C. The table is printed by `scripts/results_table.py` from the
 run's `values.csv`.
 
