@@ -62,83 +62,12 @@ ibiasp 0 rb_return_p dc 0 ac 0
 ibiasn 0 rb_return_n dc 0 ac 0
 * The core is opened at the gate of its mirror copy, and vbb, vba and vha at
 * the gate of the device that each diode connection closes through.
-vcore vqp core_return dc 0 ac 0
-icore 0 core_return dc 0 ac 0
-vloopbb vbb vbb_return dc 0 ac 0
-iloopbb 0 vbb_return dc 0 ac 0
-vloopba vba vba_return dc 0 ac 0
-iloopba 0 vba_return dc 0 ac 0
-vloopha vha vha_return dc 0 ac 0
-iloopha 0 vha_return dc 0 ac 0
-
+{breaks}
 .control
 set wr_singlescale=false
 op
 
-* match loop, voltage then current injection
-alter @vmatch[acmag] = 1
-ac dec 50 1e3 1e11
-wrdata match_voltage.dat real(v(ap)) imag(v(ap)) real(v(ap_return)) imag(v(ap_return))
-alter @vmatch[acmag] = 0
-alter @imatch[acmag] = 1
-ac dec 50 1e3 1e11
-wrdata match_current.dat real(i(vmatch)) imag(i(vmatch))
-alter @imatch[acmag] = 0
-
-* bias loop in common mode, voltage then current injection
-alter @vbiasp[acmag] = 1
-alter @vbiasn[acmag] = 1
-ac dec 50 1e3 1e11
-wrdata bias_voltage.dat real(v(gmp)) imag(v(gmp)) real(v(rb_return_p)) imag(v(rb_return_p))
-alter @vbiasp[acmag] = 0
-alter @vbiasn[acmag] = 0
-alter @ibiasp[acmag] = 1
-alter @ibiasn[acmag] = 1
-ac dec 50 1e3 1e11
-wrdata bias_current.dat real(i(vbiasp)) imag(i(vbiasp))
-alter @ibiasp[acmag] = 0
-alter @ibiasn[acmag] = 0
-
-* constant-g_m core, voltage then current injection
-alter @vcore[acmag] = 1
-ac dec 50 1e3 1e11
-wrdata core_voltage.dat real(v(vqp)) imag(v(vqp)) real(v(core_return)) imag(v(core_return))
-alter @vcore[acmag] = 0
-alter @icore[acmag] = 1
-ac dec 50 1e3 1e11
-wrdata core_current.dat real(i(vcore)) imag(i(vcore))
-alter @icore[acmag] = 0
-
-* vbb diode, voltage then current injection
-alter @vloopbb[acmag] = 1
-ac dec 50 1e3 1e11
-wrdata vbb_voltage.dat real(v(vbb)) imag(v(vbb)) real(v(vbb_return)) imag(v(vbb_return))
-alter @vloopbb[acmag] = 0
-alter @iloopbb[acmag] = 1
-ac dec 50 1e3 1e11
-wrdata vbb_current.dat real(i(vloopbb)) imag(i(vloopbb))
-alter @iloopbb[acmag] = 0
-
-* vba diode, voltage then current injection
-alter @vloopba[acmag] = 1
-ac dec 50 1e3 1e11
-wrdata vba_voltage.dat real(v(vba)) imag(v(vba)) real(v(vba_return)) imag(v(vba_return))
-alter @vloopba[acmag] = 0
-alter @iloopba[acmag] = 1
-ac dec 50 1e3 1e11
-wrdata vba_current.dat real(i(vloopba)) imag(i(vloopba))
-alter @iloopba[acmag] = 0
-
-* vha diode, voltage then current injection
-alter @vloopha[acmag] = 1
-ac dec 50 1e3 1e11
-wrdata vha_voltage.dat real(v(vha)) imag(v(vha)) real(v(vha_return)) imag(v(vha_return))
-alter @vloopha[acmag] = 0
-alter @iloopha[acmag] = 1
-ac dec 50 1e3 1e11
-wrdata vha_current.dat real(i(vloopha)) imag(i(vloopha))
-alter @iloopha[acmag] = 0
-
+{injections}
 * steps with both loops closed
 tran 2p 4.5n
 wrdata match_step.dat v(ap) v(xgm.an)
@@ -147,6 +76,40 @@ wrdata bias_step.dat v(gmp) v(gmn)
 .endc
 .end
 """
+
+
+# Loops opened in cmgen: (name, driven node, returned node), each with a voltage source
+# vloopNAME across the break and a current source iloopNAME into its returned side
+CMGEN_LOOPS = [("core", "vqp", "core_return"), ("vbb", "vbb", "vbb_return"), ("vba", "vba", "vba_return"),
+               ("vha", "vha", "vha_return")]
+
+
+def break_sources():
+    """The DC-closed break of each cmgen loop."""
+    return "".join(f"vloop{name} {driven} {returned} dc 0 ac 0\niloop{name} 0 {returned} dc 0 ac 0\n"
+                   for name, driven, returned in CMGEN_LOOPS)
+
+
+def injection(name, label, voltages, currents, driven, returned):
+    """Voltage then current injection at one break, each sweep written to its own file."""
+    def sweep(sources, data):
+        lines = [f"alter @{source}[acmag] = 1" for source in sources]
+        lines += ["ac dec 50 1e3 1e11", f"wrdata {name}_{data}"]
+        return lines + [f"alter @{source}[acmag] = 0" for source in sources]
+    lines = [f"* {label}, voltage then current injection"]
+    lines += sweep(voltages, f"voltage.dat real(v({driven})) imag(v({driven})) real(v({returned})) imag(v({returned}))")
+    lines += sweep(currents, f"current.dat real(i({voltages[0]})) imag(i({voltages[0]}))")
+    return "\n".join(lines) + "\n"
+
+
+def injections():
+    """Every break of the bench, the gm loops first."""
+    text = injection("match", "match loop", ["vmatch"], ["imatch"], "ap", "ap_return")
+    text += "\n" + injection("bias", "bias loop in common mode", ["vbiasp", "vbiasn"], ["ibiasp", "ibiasn"],
+                             "gmp", "rb_return_p")
+    for name, driven, returned in CMGEN_LOOPS:
+        text += "\n" + injection(name, f"{name} loop of cmgen", [f"vloop{name}"], [f"iloop{name}"], driven, returned)
+    return text
 
 
 def open_subcircuit(netlist, cell, breaks):
@@ -214,7 +177,8 @@ def main():
     opened = folder / "cells_open.spice"
     opened.write_text(open_loops(netlist))
     run_ngspice(folder, DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=opened,
-                                      stimulus=Path(__file__).resolve().parent / "stimulus.inc"))
+                                      stimulus=Path(__file__).resolve().parent / "stimulus.inc",
+                                      breaks=break_sources(), injections=injections()))
 
     # margins from the two injections
     match, match_dc = report("match", folder, "ap", "ap_return")

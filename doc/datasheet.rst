@@ -148,7 +148,7 @@ The table gives every row of the specification and of the design's own targets a
 corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V,
 85 C, low R and C) of the specification, and fs_hot (fs, 1.62 V, 85 C, high R and C), where
 the gain is lowest. Every figure comes from ``signoff run
-signoff/felspar_mix.toml`` in the CI run of bc8c084, and the last column says where it comes
+signoff/felspar_mix.toml`` in the CI run of f9234af, and the last column says where it comes
 from: the transistors with the drawn core extracted and every other block from its
 schematic, the schematic alone, the real-number model, Icarus or the OpenROAD flow. Mismatch
 rows give the range of ten fixed-seed samples. nf_dsb and atten_25m are stretch rows of the
@@ -193,6 +193,11 @@ the same CI run.
    "seq_running", "≥ 1", "1", "1", "1", "1", "transistors, extracted core"
    "lodrv_supply", "≤ 2.6 mA", "1.883", "–", "–", "–", "transistors, extracted core"
    "phdrv_supply", "≤ 0.45 mA", "0.3198", "–", "–", "–", "transistors, extracted core"
+   "core_loop_gain", "≤ 0.9", "0.5214", "0.5059", "0.5506", "0.5168", "transistors, extracted core"
+   "core_loop_peak", "≤ 0.9", "0.5214", "0.5059", "0.5506", "0.5168", "transistors, extracted core"
+   "vbb_loop_stability", "≥ 45 deg", "92.08", "92", "94.92", "92.54", "transistors, extracted core"
+   "vba_loop_stability", "≥ 45 deg", "116.2", "121.5", "114.8", "122.8", "transistors, extracted core"
+   "vha_loop_stability", "≥ 45 deg", "89.15", "89.98", "89.19", "89.33", "transistors, extracted core"
    "gm_cp", "≤ 100 fF", "90.93", "90.83", "93.14", "94.81", "transistors, extracted core"
    "gm_rout", "≥ 5 kohm", "7.382", "13.89", "3.305", "7.973", "transistors, extracted core"
    "gm_leak", "≤ 0.4 mS", "0.5042", "0.472", "0.5983", "0.5178", "transistors, extracted core"

@@ -81,16 +81,22 @@ def test_two_crossings_fail():
         margins(FREQ, gain)
 
 
-def test_garbled_sweep_fails():
-    gain = poles(FREQ, 1000, 1e5, 20e6)
+@pytest.mark.parametrize("reader, gain", [(margins, poles(FREQ, 1000, 1e5, 20e6)),
+                                           (below_unity, -poles(FREQ, 0.5, 5e7))])
+def test_garbled_sweep_fails(reader, gain):
     with pytest.raises(MeasurementError):
-        margins(FREQ[::-1], gain)
+        reader(FREQ[::-1], gain)
     spoiled = gain.copy()
     spoiled[10] = np.nan
     with pytest.raises(MeasurementError):
-        margins(FREQ, spoiled)
+        reader(FREQ, spoiled)
+    spoiled[10] = np.inf
     with pytest.raises(MeasurementError):
-        margins(FREQ[:-1], gain)
+        reader(FREQ, spoiled)
+    with pytest.raises(MeasurementError):
+        reader(FREQ[:-1], gain)
+    with pytest.raises(MeasurementError):
+        reader(FREQ[:2], gain[:2])
 
 
 # loops held below unity gain
@@ -115,18 +121,6 @@ def test_peaking_is_found_above_the_dc_gain():
 def test_loop_reaching_unity_is_refused():
     with pytest.raises(MeasurementError, match="reaches"):
         below_unity(FREQ, -poles(FREQ, 1.5, 5e7))
-
-
-def test_garbled_sweep_below_unity_fails():
-    gain = -poles(FREQ, 0.5, 5e7)
-    with pytest.raises(MeasurementError):
-        below_unity(FREQ[::-1], gain)
-    spoiled = gain.copy()
-    spoiled[3] = np.inf
-    with pytest.raises(MeasurementError):
-        below_unity(FREQ, spoiled)
-    with pytest.raises(MeasurementError):
-        below_unity(FREQ[:2], gain[:2])
 
 
 # combining the two injections

@@ -25,7 +25,7 @@ The [datasheet](doc/datasheet.rst) is the user guide, with the main curves.
 ## Results
 
 Every figure below comes from `signoff run signoff/felspar_mix.toml` in one run of `.ci/run`
-in a fresh clone of commit bc8c084, at the four corners: tt (1.8 V, 27 C), ss_cold (ss,
+in a fresh clone of commit f9234af, at the four corners: tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C) of the
 specification, and fs_hot (fs, 1.62 V, 85 C, high R and C), where the map of the range puts
 the lowest gain. The sampling core is the extracted layout with its transistor fingers
@@ -80,6 +80,11 @@ run's `values.csv`.
 | seq_running | wake.seq_running | ≥ 1 | 1 | 1 | 1 | 1 |
 | lodrv_supply | power.lodrv_ma | ≤ 2.6 mA | 1.883 | – | – | – |
 | phdrv_supply | power.phdrv_ma | ≤ 0.45 mA | 0.3198 | – | – | – |
+| core_loop_gain | loop.core_loop_gain_dc | ≤ 0.9 | 0.5214 | 0.5059 | 0.5506 | 0.5168 |
+| core_loop_peak | loop.core_loop_gain_peak | ≤ 0.9 | 0.5214 | 0.5059 | 0.5506 | 0.5168 |
+| vbb_loop_stability | loop.pm_vbb_deg | ≥ 45 deg | 92.08 | 92 | 94.92 | 92.54 |
+| vba_loop_stability | loop.pm_vba_deg | ≥ 45 deg | 116.2 | 121.5 | 114.8 | 122.8 |
+| vha_loop_stability | loop.pm_vha_deg | ≥ 45 deg | 89.15 | 89.98 | 89.19 | 89.33 |
 | gm_cp | gm_node.cp_ff | ≤ 100 fF | 90.93 | 90.83 | 93.14 | 94.81 |
 | gm_rout | gm_node.rout_kohm | ≥ 5 kohm | 7.382 | 13.89 | 3.305 | 7.973 |
 | gm_leak | gm_node.leak_ms | ≤ 0.4 mS | 0.5042 | 0.472 | 0.5983 | 0.5178 |
@@ -375,20 +380,20 @@ CI runs `bash .ci/run`, which installs the Python packages, prints `signoff/pend
 
 ## Run time
 
-The CI run of bc8c084 (`.ci/run` in a fresh clone with an empty HOME, on 8 cores of an
-otherwise quiet machine) took 5 min 50 s of wall time and 28.0 CPU-minutes for the whole
+The CI run of f9234af (`.ci/run` in a fresh clone with an empty HOME, on 8 cores of an
+otherwise quiet machine) took 5 min 34 s of wall time and 26.6 CPU-minutes for the whole
 script, measured with the shell's `time`. The command benches print their own CPU time, and
 the rest is the sum over the builds, the other benches, their corners and mismatch samples,
 the planted faults, the drawn core's configuration and pytest.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| conv (one run from enable with the level step; four corners and the two crossing rows) | 6 | 11.3 |
-| wake (woken and reference runs side by side) | 4 | 6.2 |
-| flow (the stock OpenROAD flow on two cores) | 1 | 1.3 |
-| model (block simulations and the transistors' small-signal window; the model in Icarus not counted) | 1 | 1.3 |
-| every other bench, the builds, the faults, the core's configuration and pytest | | 7.9 |
-| all | | 28.0 |
+| conv (one run from enable with the level step; four corners and the two crossing rows) | 6 | 10.6 |
+| wake (woken and reference runs side by side) | 4 | 6.1 |
+| flow (the stock OpenROAD flow on two cores) | 1 | 1.2 |
+| model (block simulations and the transistors' small-signal window; the model in Icarus not counted) | 1 | 1.1 |
+| every other bench, the builds, the faults, the core's configuration and pytest | | 7.6 |
+| all | | 26.6 |
 
 That is well within the 190 CPU-minutes and 30 minutes that CI must keep to on a 2-core
 machine. The co-simulated sequencer's XSPICE devices make ngspice cut its truncation-error
