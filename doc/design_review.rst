@@ -364,8 +364,8 @@ switch column is the largest V_DS of the footers and of B's power switches, in m
      - 11.7
 
 The least margin at DC is 97 mV (A's header at ss, -40 C, R and C low), and B's N cascode
-keeps 100 mV at ff, 85 C, 1.62 V. At the peaks of a -20 dBm input the gm nodes swing about
-0.1 V around B's output level, which leaves B's N side 10 to 30 mV at the hot points
-(scratch transients on the circuit of d5e6a0b, before A's bias moved to the LVT core); those
-peaks were not run on this circuit.
-
+keeps 100 mV at ff, 85 C, 1.62 V. At the peaks of a -20 dBm input (a scratch transient of gm
+and cmgen with each output on vcm through 200 ohm, on cb175a4) the least margin is 64 mV at tt,
+32 and 16 mV at ss_cold and fs_hot on B's P input, 8 mV at ff_hot and 26 mV at ff, 85 C, 1.62 V
+on B's N cascode, and 10 and -13 mV at ff, 85 C, 1.98 V and sf, 85 C, 1.62 V, R and C high, on
+B's N input, so the peaks miss the 50 mV aimed at (``signoff/pending``, gm_peak_margin).

@@ -213,7 +213,7 @@ corner (`scripts/crossings.py` writes them). G_m is the differential output curr
 in the model bench, and G_m/C_R takes C_R from one core unit at the same point. A_v is A's gain
 from the pins to A's output. The margin is V_DS - V_Dsat of the inputs, cascodes and headers of
 A and B at the operating point, and the switch column covers the footers and B's power
-switches. The margins at the -20 dBm peaks were not run on this circuit.
+switches. The margins at the -20 dBm peaks are in `doc/design_review.rst` and `signoff/pending` (gm_peak_margin).
 
 | Point | G_m (mS) | G_m/C_R against tt (dB) | A_v | A current (mA) | B current (mA) | Margin (mV) | Switch V_DS (mV) | gm_stack_current (%) | gm_cp (fF) | gm_rout (kohm) | gm_leak (mS) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
