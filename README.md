@@ -344,7 +344,7 @@ failing item stands in `signoff/pending`, which is where the project stands now.
 | Command | What it does |
 |---|---|
 | `make` | netlists every xschem cell into `build/xschem`, compiles the sequencer for co-simulation and synthesises its gate-level view into `build/seq` |
-| `make demo` | first runs the real-number model at tt from `model/parameters_tt.txt` and plots its IF response into `build/demo/model_if_response.png` within seconds, then runs the conversion-gain testbench on transistors at the typical corner and plots the IF samples and their spectrum into `doc/conv_tt.png`, reporting the elapsed minutes while it runs and printing the gain whether or not a row is met; in a fresh clone of ad2b430 with an empty HOME it took 1 min 54 s on 8 cores, the build included, printed the model's 13.920 dB within seconds and then 13.381 dB from the transistors |
+| `make demo` | first runs the real-number model at tt from `model/parameters_tt.txt` and plots its IF response into `build/demo/model_if_response.png` within seconds, then runs the conversion-gain testbench on transistors at the typical corner and plots the IF samples and their spectrum into `doc/conv_tt.png`, reporting the elapsed minutes while it runs and printing the gain whether or not a row is met; in a fresh clone of cb175a4 with an empty HOME it took 3 min 18 s on 8 cores beside a CI run, the build included, printed the model's 14.182 dB within seconds and then 13.908 dB and a drop of 0.826 dB after the level step from the transistors |
 | `make records` | runs the model bench, conv and s11 at tt into `build/records`, then the records that the model carries into `doc/`: `make if-response` (100 kHz to 150 MHz), `make compression` (gain against input level up to -10 dBm), `make a-mismatch` (a1 and a2 against capacitor errors) and `make band` (gain and S11 across the band), each a CSV table and a PNG (outside CI) |
 | `make model-parameters` | writes the model bench's parameters at tt into `model/parameters_tt.txt`, which `make demo` starts from |
 | `make seq-bench` | runs the sequencer's self-checking bench and its reset test in Icarus into `build/tb` |
