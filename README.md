@@ -129,11 +129,14 @@ figure by 0.036 dB.
 ### Warm re-enable
 
 `make warm` runs the circuit settled from its operating point, drops `en` for 200 ns after
-1.02 us of operation while the LO and clock keep running, and enables it again. On the
-circuit of e4cfb08 (`build/signoff/warm`), 1 us after the second rising edge the output
-common mode is 0.25, 4.47 and 0.93 mV from its value before the stop and the transconductor
-current 0.0001, 0.0017 and 0.0002 % from it, at tt, ss_cold and ff_hot, against 10 mV and
-2 %, with s1 and s2 alternating in every period before and after the stop.
+1.02 us of operation while the LO and clock keep running, and enables it again. On
+ab8f914 (`make warm`, `build/signoff/warm`), 1 us after the second rising edge the output
+common mode is 0.62, 0.88 and 2.08 mV from its value before the stop and the transconductor
+current 0.0001, 0.019 and 0.009 % from it, at tt, ss_cold and ff_hot, against 10 mV and 2 %,
+with s1 and s2 alternating in every period before and after the stop. The reference before
+the stop still drifts by 3.2 to 4.1 mV of output common mode between its windows at 0.5 and
+1 us, more than the 2.5 mV that wake_vcm_final allows the wake bench's own reference, so
+these figures are against a reference that has not fully settled. No row judges the warm run.
 
 ### Crossings
 
@@ -327,10 +330,10 @@ the start period, clocks the chip at 1 MHz, and reads the IF output at the end o
 period from the third. a1 and a2 are the roots of a least-squares fit to the free decay,
 the smaller root taken as a1 (`felspar/tmode.py`). tmode prints the droop of X within one
 period (`x_droop_pct`). With a 100 kHz tester clock (`signoff sim signoff/felspar_mix.toml
-tmode --corner tt,ss_cold,ff_hot --at tester_freq=1e5` on the circuit of e4cfb08) a1 reads
-0.3747, 0.3744 and 0.3774 and a2 0.6639, 0.6648 and 0.6639 at tt, ss_cold and ff_hot, with
-X drooping 0.17 %, 0.15 % and -0.59 % within one step, so a1 and a2 hold at every corner
-with a tester clock of 100 kHz. Slower clocks were not run.
+tmode --corner tt,ss_cold,ff_hot,fs_hot --at tester_freq=1e5` on 8107103) a1 reads 0.3785,
+0.3798, 0.3818 and 0.3844 and a2 0.6589, 0.6589, 0.6558 and 0.6558 at tt, ss_cold, ff_hot
+and fs_hot, with X drooping 0.20 %, 0.18 %, 0.24 % and 0.18 % within one step, so a1 and a2
+hold at every corner with a tester clock of 100 kHz. Slower clocks were not run.
 
 ## Building and testing
 
