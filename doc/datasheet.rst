@@ -41,7 +41,8 @@ Pins
      - 100 MHz clock, synchronous with the LO (LO/24)
    * - en
      - input
-     - enable, high active; low is power-down
+     - enable, high active; low is power-down. Hold en low while the supply comes up, and
+       for at least 200 ns before each rise (see Wake).
    * - tmode
      - input
      - production test mode, high active; tie low in the application
@@ -104,12 +105,25 @@ open. The LO and the clock may keep running. The supply current is then at most 
 Wake
 ~~~~
 
-When en rises the bias reference starts, the common modes and the bias loops settle, and the
+Hold en low while the supply comes up, and for at least 200 ns before each rise. When en
+rises the bias reference starts, the common modes and the bias loops settle, and the
 sequencer starts on the first clock edge, with the switches running from the second clock
 period. 1 us after enable the output common mode is within 10 mV of its
 final value and the transconductor current within 2 %, at every corner (CI run of bc8c084,
 0.88, 0.86, 1.42 and 6.93 mV at tt, ss_cold, ff_hot and fs_hot). Take the first
 sample that you need at full accuracy from 1 us after enable.
+
+The wake bypass of R_B and of the P gate resistors is timed by a node that is precharged
+only while en is low with the supply up. With en high at power-up, or after a shorter stop,
+the wake bypass is not armed and the block is not in specification 1 us after enable: B's
+N gates then charge through R_B alone. This fails at ss_cold and at fs_hot with en raised
+together with the supply on the whole circuit, at all four corners on gm and cmgen alone
+with en tied to the supply during a 1 us ramp, and at ss_cold after a stop of 20 ns, in
+scratch runs that the project does not keep; no bench of the project runs either case.
+The startup bench ties en to the supply but reads 8 us after the end of its 20 us ramp, and
+``make warm`` stops for 200 ns, the shortest stop that was run: after it the block is back
+within the wake row 1 us after enable at tt, ss_cold and ff_hot (ab8f914, ``make warm``;
+fs_hot was not run there).
 
 Test mode
 ~~~~~~~~~
@@ -147,7 +161,11 @@ Results
 The table gives every row of the specification and of the design's own targets at the four
 corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V,
 85 C, low R and C) of the specification, and fs_hot (fs, 1.62 V, 85 C, high R and C), where
-the gain is lowest. Every figure comes from ``signoff run
+the gain is lowest, with gain_drop read in the window from 0.70 us after a level step from
+-40 to -20 dBm, made 1.64 us after enable (gain_drop_met and drop_ss_hv likewise). With
+-20 dBm present from enable, the drop read from 1 us after enable misses 1 dB at fs_hot
+(scratch runs of the conv deck with the tone at -20 dBm from enable, not kept; no bench of
+the project reads it there). Every figure comes from ``signoff run
 signoff/felspar_mix.toml`` in the CI run of f9234af, and the last column says where it comes
 from: the transistors with the drawn core extracted and every other block from its
 schematic, the schematic alone, the real-number model, Icarus or the OpenROAD flow. Mismatch
@@ -260,8 +278,8 @@ with R and C high is also the fourth corner, fs_hot.
    "conv", "running_a1", "0.3069", "0.2427", "0.3223", "0.2411", "0.2616", "0.2443", "0.3362", "0.3027", "0.2507", "0.2515"
    "conv", "running_a2", "0.6588", "0.6593", "0.6577", "0.6595", "0.6609", "0.6617", "0.6599", "0.6583", "0.6603", "0.6592"
 
-At ss, 85 C, 1.62 V the conversion gain misses 8 dB, and at ss, -40 C, 1.98 V the gain drop
-misses 1 dB. Both stand in ``signoff/pending``.
+At ss, -40 C, 1.98 V the gain drop misses 1 dB, which stands in ``signoff/pending``, as
+does its miss at ss, -40 C, 1.62 V with R and C low.
 
 Curves
 ------

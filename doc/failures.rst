@@ -84,9 +84,9 @@ Output common mode still moving after the R_B bypass at ff_hot
 The new wake bench gave 15.7 mV at ff_hot against its reference run. The header current
 still climbs between 0.4 us and 1 us there, and after the bypass releases gmp can follow
 B's gate only through R_B into the 13 pF gate network. The bypass now lasts about 0.44 us
-instead of 0.22 us, and a PMOS re-arms its timer when ``en`` falls, so a short stop between
-packets bypasses R_B again. With the first-cut gm and the schematic core the figure fell to
-9.59 mV at ff_hot (5.06 mV at ss_cold, 4.0 mV at tt). What is left is tracking lag of vbp, and
+instead of 0.22 us, and a PMOS re-arms its timer when ``en`` falls, so a stop of at least
+200 ns between packets bypasses R_B again. With the first-cut gm and the schematic core the
+figure fell to 9.59 mV at ff_hot (5.06 mV at ss_cold, 4.0 mV at tt). What is left is tracking lag of vbp, and
 on the final circuit the CI run of 2675d85 gives 16.0 mV at ff_hot again (open).
 
 Stage B's halves leaked into each other in test mode

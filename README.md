@@ -33,8 +33,9 @@ merged, and every other block is its schematic; the schematic blocks keep their 
 wire loads. The rows down to atten_25m are the specification's (nf_dsb and atten_25m are
 stretch rows), and the rows after them are the project's own design targets. gain_ss_hot
 and drop_ss_hv run at ss_cold with the temperature or the supply moved to the crossing of
-the map that they hold. `signoff/pending` lists every row that is not met, with its best
-figure and its attempts. model_agreement and atten_25m come from the real-number model at tt
+the map that they hold. gain_drop, gain_drop_met and drop_ss_hv are read in the window from
+0.70 us after a level step from -40 to -20 dBm, made 1.64 us after enable.
+`signoff/pending` lists every row that is not met, with its best figure and its attempts. model_agreement and atten_25m come from the real-number model at tt
 against the transistors' small-signal window in the same bench, seq_bench from the
 sequencer's bench and reset test in Icarus, and the seq slack and violation rows from the
 stock OpenROAD flow at its slow and fast corners. Phase margins come from the loop gain in
@@ -253,8 +254,14 @@ and ff, 85 C, 1.98 V, R and C high (`signoff/pending`).
 | fs, 85 C, 1.62 V, R and C high | 9.574 | 0.693 | 0.745 | 160 |
 
 The table gives conv on 5783178 (`signoff sim signoff/felspar_mix.toml conv --corner tt`,
-likewise at ss_cold and ff_hot, and at fs, 85 C, 1.62 V on the copy of the configuration). On
-d5e6a0b conv gave 13.005, 9.532, 14.608 and 8.302 dB, so the gain over these four points now spans 4.56 dB against 6.31 dB. The drop at ss_cold is missed: the
+likewise at ss_cold and ff_hot, and at fs, 85 C, 1.62 V on the copy of the configuration).
+gain_drop is read in the window from 0.70 us after a level step from -40 to -20 dBm, made
+1.64 us after enable (drop_db); drop_first_db is read in the window from 60 ns after the
+step. With -20 dBm present from enable, the drop read from 1 us after enable misses 1 dB at
+fs, 85 C, 1.62 V, R and C high, in scratch runs of the conv deck that the project does not
+keep; no bench of the project reads it there.
+
+On d5e6a0b conv gave 13.005, 9.532, 14.608 and 8.302 dB, so the gain over these four points now spans 4.56 dB against 6.31 dB. The drop at ss_cold is missed: the
 common mode of X falls up to 382 mV after the step, and over the attempts in
 `signoff/pending` the gain at -20 dBm moved by 0.3 dB while the small-signal gain moved by
 1 dB. The supply current at tt is 8.77 mA
@@ -305,7 +312,7 @@ without a note; `doc/failures.rst` gives the cause. a1 and a2 move by 0.5 %.
 | rfp, rfn | input | RF from a 100 ohm differential source through 1 nH bond wires, DC-floating |
 | lop, lon | input | 2.4 GHz LO, complementary rail-to-rail squares |
 | clk | input | 100 MHz clock, synchronous with the LO (LO/24) |
-| en | input | enable, high active; low is power-down |
+| en | input | enable, high active; low is power-down. Hold en low while the supply comes up, and for at least 200 ns before each rise. With en high at power-up, or after a shorter stop, the wake bypass is not armed and the block is not in specification 1 us after enable |
 | tmode | input | production test mode, high active |
 | tip, tin | input | test current port for a floating tester current source; leave open in the application, because outside the test period each pin is held at vcm through about 1 to 2 kohm |
 | ifp, ifn | output | buffered IF voltage, into the next stage's 0.5 pF sampler |
