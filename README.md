@@ -33,9 +33,8 @@ merged, and every other block is its schematic; the schematic blocks keep their 
 wire loads. The rows down to atten_25m are the specification's (nf_dsb and atten_25m are
 stretch rows), and the rows after them are the project's own design targets. gain_ss_hot
 and drop_ss_hv run at ss_cold with the temperature or the supply moved to the crossing of
-the map that they hold. gain_drop, gain_drop_met and drop_ss_hv are read in the window from
-0.70 us after a level step from -40 to -20 dBm, made 1.64 us after enable.
-`signoff/pending` lists every row that is not met, with its best figure and its attempts. model_agreement and atten_25m come from the real-number model at tt
+the map that they hold. `signoff/pending` lists every row that is not met, with its best
+figure and its attempts. model_agreement and atten_25m come from the real-number model at tt
 against the transistors' small-signal window in the same bench, seq_bench from the
 sequencer's bench and reset test in Icarus, and the seq slack and violation rows from the
 stock OpenROAD flow at its slow and fast corners. Phase margins come from the loop gain in
